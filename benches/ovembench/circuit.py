@@ -1,0 +1,172 @@
+"""Whole-circuit transient runs of ovem on the bench transformer, for the command benches."""
+import os
+import re
+import resource
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import measure
+
+ROOT = Path(__file__).resolve().parents[2]
+SET_POINT = 3.3
+TARGET_PEAK = 0.7
+PERIOD = 500e-9
+FIRST_DWELL = 9e-6
+DWELL = 5e-6
+MEASURE = 2e-6
+EDGE = 0.2e-6
+COLUMNS = ["time", "vpri", "vrail", "irail", "ipri"]
+ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
+                    r"unable to open|undefined parameter|could not find", re.I | re.M)
+
+
+class RunError(RuntimeError):
+    pass
+
+
+@dataclass
+class Level:
+    rail: float
+    start: float
+    stop: float
+
+
+def staircase(rails):
+    """Rail programme: the first level held longest for start-up, each level measured over its last MEASURE seconds."""
+    points = [(0.0, rails[0])]
+    levels = []
+    time = FIRST_DWELL
+    levels.append(Level(rails[0], time - MEASURE, time))
+    for rail in rails[1:]:
+        points.append((time, points[-1][1]))
+        points.append((time + EDGE, rail))
+        time += DWELL
+        levels.append(Level(rail, time - MEASURE, time))
+    points.append((time, rails[-1]))
+    return points, levels
+
+
+def code_bits(code):
+    if not 0 <= code <= 31:
+        raise RunError(f"trim code {code} is outside 0 to 31")
+    return [(code >> bit) & 1 for bit in range(5)]
+
+
+def deck(header, netlist, rails, code, temperature=None):
+    points, levels = staircase(rails)
+    stop = levels[-1].stop
+    header_text = Path(header).read_text()
+    if temperature is not None:
+        header_text = re.sub(r"(?im)^\.temp\s+\S+", f".temp {temperature}", header_text)
+    programme = " ".join(f"{time:.4e} {rail:.5f}" for time, rail in points)
+    trim = "\n".join(
+        f"Rtrim{bit} {'rail' if value else '0'} trim{bit} 1k" for bit, value in enumerate(code_bits(code)))
+    text = f"""ovem whole circuit on the bench transformer
+{header_text}
+.include {netlist}
+.include {ROOT}/cells/ovem_core.sp
+.include {ROOT}/cells/ovem.sp
+.include {ROOT}/benches/transformer.sp
+
+* rail through its source resistance, sense joined at the load
+Vrail source 0 pwl({programme})
+Rsource source rail 0.5
+
+* clock from logic on the same rail, 100 ohm and 2 ns edges
+Vclock clocksource 0 pulse(0 {SET_POINT} 0.3u 2n 2n 123n 250n)
+Rclock clocksource clk 100
+
+{trim}
+
+Xdut rail rail 0 clk trim0 trim1 trim2 trim3 trim4 vref outp outn ovem
+Cvref vref 0 10p
+Xtransformer outp outn secp secn bench_transformer
+
+.control
+save v(outp) v(outn) v(rail) i(vrail) i(v.xtransformer.vprimary)
+tran 2n {stop:.4e} 0 5n
+let vpri = v(outp) - v(outn)
+let vrail = v(rail)
+let irail = -i(vrail)
+let ipri = i(v.xtransformer.vprimary)
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata ovem_run.txt vpri vrail irail ipri
+.endc
+.end
+"""
+    return text, levels
+
+
+def run(folder, name, text):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    output = folder / "ovem_run.txt"
+    if output.exists():
+        output.unlink()
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                          env=os.environ | {"OMP_NUM_THREADS": "1"})
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise RunError(f"ngspice exited {done.returncode} on {path}")
+    if ERRORS.search(log):
+        raise RunError(f"ngspice reported an error on {path}: {ERRORS.search(log).group(0).strip()}")
+    if not output.exists():
+        raise RunError(f"ngspice wrote no data for {path}")
+    final = folder / f"{name}.txt"
+    output.replace(final)
+    return read_table(final)
+
+
+def read_table(path):
+    lines = Path(path).read_text().splitlines()
+    if not lines:
+        raise measure.MeasureError(f"{path} is empty")
+    names = lines[0].split()
+    if names != COLUMNS:
+        raise measure.MeasureError(f"{path} has columns {names}, expected {COLUMNS}")
+    columns = [[] for _ in names]
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise measure.MeasureError(f"{path} line {number} has {len(fields)} fields, expected {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise measure.MeasureError(f"{path} line {number} is not numeric") from error
+        for column, value in zip(columns, values):
+            column.append(value)
+    if len(columns[0]) < 2:
+        raise measure.MeasureError(f"{path} holds fewer than two samples")
+    return dict(zip(names, columns))
+
+
+def level_peaks(table, levels):
+    rails, peaks = [], []
+    for level in levels:
+        rails.append(measure.time_average(table["time"], table["vrail"], level.start, level.stop))
+        peaks.append(measure.carrier_peak(table["time"], table["vpri"], level.start, level.stop))
+    return rails, peaks
+
+
+def find_crossing(folder, name, rails, code, temperature=None):
+    """One whole-circuit run over the rail levels; the crossing of the set-point peak and the data behind it."""
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    text, levels = deck(header, netlist, rails, code, temperature)
+    table = run(folder, name, text)
+    measured_rails, peaks = level_peaks(table, levels)
+    crossing = measure.crossing_rail(measured_rails, peaks, TARGET_PEAK)
+    return crossing, measured_rails, peaks, table, levels
+
+
+def cpu_seconds():
+    """CPU time of this process and the ngspice runs it waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime

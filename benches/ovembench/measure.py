@@ -1,0 +1,148 @@
+"""Carrier measurements on a sampled primary voltage, as the datasheet defines them."""
+import bisect
+import math
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _check_trace(times, values):
+    if len(times) != len(values):
+        raise MeasureError(f"trace has {len(times)} times and {len(values)} values")
+    if len(times) < 2:
+        raise MeasureError("trace has fewer than two samples")
+    for earlier, later in zip(times, times[1:]):
+        if not later >= earlier:
+            raise MeasureError("trace times do not increase")
+    for value in values:
+        if not math.isfinite(value):
+            raise MeasureError("trace holds a value that is not a finite number")
+
+
+def value_at(times, values, time):
+    if time < times[0] or time > times[-1]:
+        raise MeasureError(f"time {time:g} s lies outside the trace")
+    index = bisect.bisect_right(times, time)
+    if index >= len(times):
+        return values[-1]
+    left = index - 1
+    span = times[index] - times[left]
+    if span <= 0:
+        return values[index]
+    return values[left] + (values[index] - values[left]) * (time - times[left]) / span
+
+
+def time_average(times, values, start, stop):
+    """Trapezoidal mean of a non-uniformly sampled trace over [start, stop]."""
+    if not stop > start:
+        raise MeasureError(f"empty window {start:g} to {stop:g} s")
+    inside = [(time, value) for time, value in zip(times, values) if start < time < stop]
+    points = [(start, value_at(times, values, start))] + inside + [(stop, value_at(times, values, stop))]
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def zero_crossings(times, values, hysteresis):
+    """Crossings of zero as (time, +1 rising or -1 falling); a crossing counts only once the trace passes +/- hysteresis."""
+    _check_trace(times, values)
+    crossings = []
+    state = 0
+    last_zero = None
+    for index in range(1, len(times)):
+        previous, value = values[index - 1], values[index]
+        if (previous < 0) != (value < 0):
+            fraction = previous / (previous - value) if previous != value else 0.0
+            last_zero = times[index - 1] + fraction * (times[index] - times[index - 1])
+        if value > hysteresis and state != 1:
+            if state == -1 and last_zero is not None:
+                crossings.append((last_zero, 1))
+            state = 1
+        elif value < -hysteresis and state != -1:
+            if state == 1 and last_zero is not None:
+                crossings.append((last_zero, -1))
+            state = -1
+    return crossings
+
+
+def _crossings_in(times, values, start, stop, hysteresis):
+    return [crossing for crossing in zero_crossings(times, values, hysteresis) if start <= crossing[0] <= stop]
+
+
+def half_period_levels(times, values, start, stop, hysteresis=0.05):
+    """Signed mean of each whole half-period in the window, over its last 40%."""
+    crossings = _crossings_in(times, values, start, stop, hysteresis)
+    levels = []
+    for (begin, _), (end, _) in zip(crossings, crossings[1:]):
+        levels.append(time_average(times, values, begin + 0.6 * (end - begin), end))
+    return levels
+
+
+def carrier_peak(times, values, start, stop, minimum_periods=4, hysteresis=0.05):
+    """Carrier peak: both polarities' half-period levels averaged, at least minimum_periods of each."""
+    levels = half_period_levels(times, values, start, stop, hysteresis)
+    positive = [level for level in levels if level > 0]
+    negative = [-level for level in levels if level < 0]
+    if len(positive) < minimum_periods or len(negative) < minimum_periods:
+        raise MeasureError(f"only {len(positive)} positive and {len(negative)} negative half-periods between "
+                           f"{start:g} and {stop:g} s, {minimum_periods} of each needed")
+    return (sum(positive) / len(positive) + sum(negative) / len(negative)) / 2
+
+
+def duty_cycle_pct(times, values, start, stop, minimum_periods=4, hysteresis=0.05):
+    """Share of each period from a rising to the next rising zero crossing spent positive."""
+    crossings = _crossings_in(times, values, start, stop, hysteresis)
+    high = period = 0.0
+    count = 0
+    for first, second, third in zip(crossings, crossings[1:], crossings[2:]):
+        if first[1] == 1:
+            high += second[0] - first[0]
+            period += third[0] - first[0]
+            count += 1
+    if count < minimum_periods:
+        raise MeasureError(f"only {count} whole periods between {start:g} and {stop:g} s, {minimum_periods} needed")
+    return 100.0 * high / period
+
+
+def _curve(rails, peaks):
+    if len(rails) != len(peaks) or len(rails) < 2:
+        raise MeasureError("a transfer curve needs two or more rail levels, each with one peak")
+    pairs = sorted(zip(rails, peaks))
+    for (rail_a, _), (rail_b, _) in zip(pairs, pairs[1:]):
+        if rail_a == rail_b:
+            raise MeasureError(f"rail level {rail_a:g} V appears twice")
+    return pairs
+
+
+def interpolate(rails, peaks, rail):
+    pairs = _curve(rails, peaks)
+    if not pairs[0][0] <= rail <= pairs[-1][0]:
+        raise MeasureError(f"rail {rail:g} V lies outside the levels run, {pairs[0][0]:g} to {pairs[-1][0]:g} V")
+    for (rail_a, peak_a), (rail_b, peak_b) in zip(pairs, pairs[1:]):
+        if rail_a <= rail <= rail_b:
+            return peak_a + (peak_b - peak_a) * (rail - rail_a) / (rail_b - rail_a)
+    raise MeasureError(f"rail {rail:g} V not bracketed")
+
+
+def crossing_rail(rails, peaks, target):
+    """Rail at which the peak rises through target, by linear interpolation between levels."""
+    pairs = _curve(rails, peaks)
+    found = []
+    last = len(pairs) - 2
+    for index, ((rail_a, peak_a), (rail_b, peak_b)) in enumerate(zip(pairs, pairs[1:])):
+        if peak_a <= target < peak_b or (index == last and target == peak_b > peak_a):
+            found.append(rail_a + (target - peak_a) * (rail_b - rail_a) / (peak_b - peak_a))
+        elif peak_a > target > peak_b:
+            raise MeasureError(f"the peak falls through {target:g} V between {rail_a:g} and {rail_b:g} V")
+    if not found:
+        raise MeasureError(f"no level pair brackets a peak of {target:g} V")
+    if len(found) > 1:
+        raise MeasureError(f"the peak crosses {target:g} V more than once")
+    return found[0]
+
+
+def transfer_gain(rails, peaks, crossing, span):
+    """Slope of the peak against the rail between crossing x (1 - span) and crossing x (1 + span)."""
+    low = crossing * (1 - span)
+    high = crossing * (1 + span)
+    return (interpolate(rails, peaks, high) - interpolate(rails, peaks, low)) / (high - low)

@@ -1,0 +1,18 @@
+.subckt ovem_core VDD VSS SENSE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VREF VEA NBIAS
+Xbandgap VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VBG NBIAS ovem_bandgap
+Xbuffer VDD VSS VBG VREFI NBIAS ovem_refbuf
+
+* pin isolation, outside the buffer loop
+XRpin VREFI VREF VSS rppd w=1u l=76u
+
+Xnetwork SENSE VREFI INP INN VEA VSS ovem_network
+Xamplifier VDD VSS INP INN VEA NBIAS ovem_ea
+
+* wire-load estimates
+CwVBG VBG VSS 5f
+CwVREFI VREFI VSS 10f
+CwINP INP VSS 5f
+CwINN INN VSS 5f
+CwVEA VEA VSS 10f
+CwNBIAS NBIAS VSS 20f
+.ends ovem_core

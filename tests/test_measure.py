@@ -1,0 +1,152 @@
+import math
+
+import pytest
+
+from ovembench import circuit, measure
+
+PERIOD = 500e-9
+
+
+def square(high, low, duty, periods=8, edge=1e-9, step=0.5e-9, delay=100e-9):
+    """Primary voltage that starts at rest, then is high for duty of each period and low for the rest."""
+    times, values = [], []
+    time = 0.0
+    stop = delay + periods * PERIOD
+    while time <= stop:
+        phase = (time - delay) % PERIOD if time >= delay else None
+        if phase is None:
+            value = 0.0
+        elif phase < edge:
+            value = low + (high - low) * phase / edge
+        elif phase < duty * PERIOD:
+            value = high
+        elif phase < duty * PERIOD + edge:
+            value = high + (low - high) * (phase - duty * PERIOD) / edge
+        else:
+            value = low
+        times.append(time)
+        values.append(value)
+        time += step
+    return times, values
+
+
+def test_peak_averages_both_polarities():
+    times, values = square(0.8, -0.6, 0.5)
+    assert measure.carrier_peak(times, values, 0, times[-1]) == pytest.approx(0.7, abs=2e-3)
+
+
+def test_peak_tracks_amplitude():
+    times, values = square(0.35, -0.35, 0.5)
+    assert measure.carrier_peak(times, values, 0, times[-1]) == pytest.approx(0.35, abs=2e-3)
+
+
+def test_levels_keep_their_sign():
+    times, values = square(0.8, -0.6, 0.5)
+    levels = measure.half_period_levels(times, values, 0, times[-1])
+    assert max(levels) == pytest.approx(0.8, abs=5e-3)
+    assert min(levels) == pytest.approx(-0.6, abs=5e-3)
+
+
+def test_duty_is_the_positive_share():
+    times, values = square(0.7, -0.7, 0.48)
+    assert measure.duty_cycle_pct(times, values, 0, times[-1]) == pytest.approx(48.0, abs=0.2)
+    times, values = square(0.7, -0.7, 0.52)
+    assert measure.duty_cycle_pct(times, values, 0, times[-1]) == pytest.approx(52.0, abs=0.2)
+
+
+def test_too_few_periods_fail():
+    times, values = square(0.7, -0.7, 0.5, periods=3)
+    with pytest.raises(measure.MeasureError):
+        measure.carrier_peak(times, values, 0, times[-1])
+    with pytest.raises(measure.MeasureError):
+        measure.duty_cycle_pct(times, values, 0, times[-1])
+
+
+def test_carrier_at_rest_fails():
+    times = [index * 1e-9 for index in range(5000)]
+    values = [0.01 * math.sin(index) for index in range(5000)]
+    with pytest.raises(measure.MeasureError):
+        measure.carrier_peak(times, values, 0, times[-1])
+
+
+def test_garbled_trace_fails():
+    times, values = square(0.7, -0.7, 0.5)
+    values[100] = float("nan")
+    with pytest.raises(measure.MeasureError):
+        measure.carrier_peak(times, values, 0, times[-1])
+    with pytest.raises(measure.MeasureError):
+        measure.carrier_peak(times[:-1], values, 0, times[-1])
+
+
+def test_time_average_of_ramp():
+    times = [0.0, 1.0, 3.0, 4.0]
+    values = [0.0, 1.0, 3.0, 4.0]
+    assert measure.time_average(times, values, 1.0, 3.0) == pytest.approx(2.0)
+    assert measure.time_average(times, values, 0.5, 1.5) == pytest.approx(1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.time_average(times, values, 2.0, 2.0)
+
+
+def test_crossing_in_either_order():
+    rails = [3.2, 3.3, 3.4]
+    peaks = [0.2, 0.6, 1.0]
+    assert measure.crossing_rail(rails, peaks, 0.7) == pytest.approx(3.325)
+    assert measure.crossing_rail(rails[::-1], peaks[::-1], 0.7) == pytest.approx(3.325)
+
+
+def test_falling_or_unbracketed_crossing_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.crossing_rail([3.2, 3.3, 3.4], [1.0, 0.6, 0.2], 0.7)
+    with pytest.raises(measure.MeasureError):
+        measure.crossing_rail([3.2, 3.3], [0.2, 0.5], 0.7)
+    with pytest.raises(measure.MeasureError):
+        measure.crossing_rail([3.2, 3.2], [0.2, 1.0], 0.7)
+
+
+def test_gain_and_its_sign():
+    rails = [3.3 * (1 + step / 100) for step in range(-3, 4)]
+    peaks = [0.7 + 7.6 * (rail - 3.3) for rail in rails]
+    crossing = measure.crossing_rail(rails, peaks, 0.7)
+    assert crossing == pytest.approx(3.3)
+    assert measure.transfer_gain(rails, peaks, crossing, 0.01) == pytest.approx(7.6)
+    falling = [1.4 - peak for peak in peaks]
+    assert measure.transfer_gain(rails, falling, crossing, 0.01) == pytest.approx(-7.6)
+    with pytest.raises(measure.MeasureError):
+        measure.transfer_gain(rails, peaks, crossing, 0.05)
+
+
+def test_table_reading(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("time vpri vrail irail ipri\n0 0 3.3 1e-4 0\n1e-9 0.1 3.3 1e-4 1e-5\n")
+    table = circuit.read_table(good)
+    assert table["vpri"] == [0.0, 0.1]
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time vpri vrail irail ipri\n0 0 3.3 1e-4 0\n1e-9 0.1 3.3 x 1e-5\n")
+    with pytest.raises(measure.MeasureError):
+        circuit.read_table(garbled)
+    short = tmp_path / "short.txt"
+    short.write_text("time vpri vrail irail ipri\n0 0 3.3 1e-4 0\n1e-9 0.1 3.3\n")
+    with pytest.raises(measure.MeasureError):
+        circuit.read_table(short)
+    renamed = tmp_path / "renamed.txt"
+    renamed.write_text("time vout vrail irail ipri\n0 0 3.3 1e-4 0\n1e-9 0.1 3.3 1e-4 0\n")
+    with pytest.raises(measure.MeasureError):
+        circuit.read_table(renamed)
+    with pytest.raises(FileNotFoundError):
+        circuit.read_table(tmp_path / "missing.txt")
+
+
+def test_staircase_levels():
+    points, levels = circuit.staircase([3.2, 3.3, 3.4])
+    assert [level.rail for level in levels] == [3.2, 3.3, 3.4]
+    assert levels[0].stop == pytest.approx(circuit.FIRST_DWELL)
+    assert levels[-1].stop == pytest.approx(circuit.FIRST_DWELL + 2 * circuit.DWELL)
+    assert all(level.stop - level.start == pytest.approx(circuit.MEASURE) for level in levels)
+    assert points[-1] == (levels[-1].stop, 3.4)
+
+
+def test_code_bits():
+    assert circuit.code_bits(16) == [0, 0, 0, 0, 1]
+    assert circuit.code_bits(5) == [1, 0, 1, 0, 0]
+    with pytest.raises(circuit.RunError):
+        circuit.code_bits(32)
