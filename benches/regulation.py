@@ -7,8 +7,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from ovembench import circuit
 
 CODE_STEP = 0.0025
-SEARCH_PCT = [-3, -2, -1, 0, 1, 2, 3]
-NEAR_PCT = [-1.5, -0.75, 0, 0.75, 1.5]
+SEARCH_PCT = [-3, -1.5, 0, 1.5, 3]
+NEAR_PCT = [-1.5, -0.5, 0.5, 1.5]
 
 
 def rails(steps):

@@ -1,14 +1,14 @@
 """Types out cells/ovem_network.sp: the rail divider and the feedback arms as rppd unit segments."""
 from pathlib import Path
 
-UNIT = "rppd w=0.5u l=52u"
+UNIT = "rppd w=0.5u l=104u"
 TUNE = "rppd w=0.5u l={length}u"
 
-DIVIDER_TOP = 8
-DIVIDER_TOP_TUNE_UM = 24.8
-DIVIDER_BOTTOM = 4
-FEEDBACK = 60
-RETURN = 2
+DIVIDER_TOP = 4
+DIVIDER_TOP_TUNE_UM = 28.5
+DIVIDER_BOTTOM = 2
+FEEDBACK = 30
+RETURN = 1
 
 
 def chain(prefix, start, end, count, lines):

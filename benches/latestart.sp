@@ -1,0 +1,29 @@
+ovem with the rail ramped in 10 us and the clock starting 20 us after the ramp
+.include $ROOT/cells/ovem_core.sp
+.include $ROOT/cells/ovem.sp
+.include $ROOT/benches/transformer.sp
+
+Vsupply supply 0 pwl(0 0 10u {vdd})
+Rsupply supply vdd 0.5
+
+Rtrim0 0 trim0 1k
+Rtrim1 0 trim1 1k
+Rtrim2 0 trim2 1k
+Rtrim3 0 trim3 1k
+Rtrim4 vdd trim4 1k
+
+Vclock clocksource 0 pulse(0 {vdd} 30u 2n 2n 123n 250n)
+Rclock clocksource clk 100
+
+Xdut vdd vdd 0 clk trim0 trim1 trim2 trim3 trim4 vref outp outn ovem
+Cvref vref 0 10p
+Xtransformer outp outn secp secn bench_transformer
+
+.control
+save v(outp) v(outn)
+tran 2n 36u 0 5n
+let carrier = abs(v(outp) - v(outn))
+meas tran carrier_max_v max carrier from=0 to=30u
+meas tran carrier_running max carrier from=34u to=36u
+.endc
+.end

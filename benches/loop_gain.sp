@@ -1,0 +1,57 @@
+ovem amplifier loop gain by tian's method in its closed network
+.include $ROOT/cells/ovem_core.sp
+
+Vsupply supply 0 {vdd}
+Rsupply supply vdd 0.5
+Vsense sense 0 3.3
+Rtrim0 0 trim0 1k
+Rtrim1 0 trim1 1k
+Rtrim2 0 trim2 1k
+Rtrim3 0 trim3 1k
+Rtrim4 vdd trim4 1k
+
+* ovem_core as drawn, opened at the amplifier output for the probe
+Xbandgap vdd 0 trim0 trim1 trim2 trim3 trim4 vbg nbias ovem_bandgap
+Xbuffer vdd 0 vbg vrefi nbias ovem_refbuf
+XRpin vrefi vref 0 rppd w=1u l=76u
+Xnetwork sense vrefi inp inn vea 0 ovem_network
+Xamplifier vdd 0 inp inn eao nbias ovem_ea
+CwVBG vbg 0 5f
+CwVREFI vrefi 0 10f
+CwINP inp 0 5f
+CwINN inn 0 5f
+CwVEA vea 0 10f
+CwNBIAS nbias 0 20f
+Cpin vref 0 10p
+
+Vprobe eao vea dc 0 ac {probe_v}
+Iprobe 0 eao dc 0 ac {probe_i}
+
+* modulator in one phase; the resistor stands for the primary's mean load at the set point
+Vph1 ph1 0 {vdd}
+Vph2 ph2 0 0
+Vrest rest 0 0
+Xmodulator vdd 0 vea nbias ph1 ph2 rest outp outn ovem_modulator
+Rprimary outp outn 2.7k
+
+.param probe_v=1 probe_i=0
+.control
+ac dec 20 1 1g
+let v_voltage = v(eao)
+let i_voltage = i(vprobe)
+alterparam probe_v=0
+alterparam probe_i=1
+reset
+ac dec 20 1 1g
+let loop = -1/(1-1/(2*(ac1.i_voltage*v(eao) - ac1.v_voltage*i(vprobe)) + ac1.v_voltage + i(vprobe)))
+let loop_db = db(loop)
+let loop_deg = 180*cph(loop)/pi
+meas ac dc_gain_db find loop_db at=1
+meas ac crossover_hz when loop_db=0
+meas ac crossover_deg find loop_deg when loop_db=0
+let margin = 180 + crossover_deg
+echo "phase_margin_deg = $&margin"
+op
+echo "vea_v = $&v(vea)"
+.endc
+.end

@@ -1,0 +1,34 @@
+ovem reference supply rejection
+.include $ROOT/cells/ovem_core.sp
+
+* rail with the ac stimulus, sense held at dc
+VSUP sup 0 dc {vdd} ac 1
+RSUP sup vdd 1
+VSENSE sensesrc 0 {vdd}
+RSENSE sensesrc sense 1
+
+* trim code 16
+RT4 vdd trim4 1k
+RT3 trim3 0 1k
+RT2 trim2 0 1k
+RT1 trim1 0 1k
+RT0 trim0 0 1k
+
+Xcore vdd 0 sense trim0 trim1 trim2 trim3 trim4 vref vea nbias ovem_core
+
+* next stages: monitor pin load and the modulator at rest
+Cpin vref 0 50p
+RREST vdd rest 1k
+RPH1 ph1 0 1k
+RPH2 ph2 0 1k
+Xmodulator vdd 0 vea nbias ph1 ph2 rest outp outn ovem_modulator
+ROUTP outp 0 1meg
+ROUTN outn 0 1meg
+
+.control
+ac dec 20 1 10k
+meas ac worst max vdb(vref) from=1 to=10k
+let psrr = -worst
+echo psrr_db = $&psrr
+.endc
+.end
