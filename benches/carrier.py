@@ -1,4 +1,5 @@
-"""Carrier bench: ovem at code 16 on the bench transformer, rail stepped through the 0.7 V crossing."""
+"""Carrier bench: ovem at code 16 on the bench transformer. A first run finds the 0.7 V crossing and reads the
+duty cycle and supply current at the set point; a second run steps the rail in 1% steps around that crossing."""
 import os
 import sys
 from pathlib import Path
@@ -6,32 +7,36 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from ovembench import circuit, measure
 
-STEPS_PCT = [-3, -2, -1, 0, 1, 2, 3]
-GAIN_SPAN = 0.01
-RANGE_SPAN = 0.02
+SEARCH_PCT = [-2, 0, 2]
+AROUND_PCT = [-2, -1, 0, 1, 2]
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    rails = [circuit.SET_POINT * (1 + step / 100) for step in STEPS_PCT]
     started = circuit.cpu_seconds()
-    crossing, measured, peaks, table, levels = circuit.find_crossing(folder, "carrier", rails, code=16)
-    set_point = levels[STEPS_PCT.index(0)]
-    times = table["time"]
 
-    offset = RANGE_SPAN * circuit.SET_POINT
+    search = [circuit.SET_POINT * (1 + step / 100) for step in SEARCH_PCT]
+    first, _, peaks, table, levels = circuit.find_crossing(folder, "carrier_search", search, code=16)
+    set_point = levels[SEARCH_PCT.index(0)]
+    times = table["time"]
+    duty = measure.duty_cycle_pct(times, table["vpri"], set_point.start, set_point.stop)
+    supply = measure.time_average(times, table["irail"], set_point.start, set_point.stop)
+    delivered = measure.time_average(times, [abs(value) for value in table["ipri"]], set_point.start, set_point.stop)
+
+    around = [first * (1 + step / 100) for step in AROUND_PCT]
+    crossing, rails, around_peaks, _, _ = circuit.find_crossing(folder, "carrier_around", around, code=16)
+    below, above = AROUND_PCT.index(-1), AROUND_PCT.index(1)
+
     figures = {
+        "peak_v": peaks[SEARCH_PCT.index(0)],
         "crossing_v": crossing,
-        "peak_v": peaks[STEPS_PCT.index(0)],
-        "gain_vv": measure.transfer_gain(measured, peaks, crossing, GAIN_SPAN),
-        "peak_lo_v": measure.interpolate(measured, peaks, crossing - offset),
-        "peak_hi_v": measure.interpolate(measured, peaks, crossing + offset),
-        "duty_pct": measure.duty_cycle_pct(times, table["vpri"], set_point.start, set_point.stop),
-        "idd_ma": 1e3 * (measure.time_average(times, table["irail"], set_point.start, set_point.stop)
-                         - measure.time_average(times, [abs(value) for value in table["ipri"]],
-                                                set_point.start, set_point.stop)),
+        "gain_vv": (around_peaks[above] - around_peaks[below]) / (rails[above] - rails[below]),
+        "peak_lo_v": around_peaks[AROUND_PCT.index(-2)],
+        "peak_hi_v": around_peaks[AROUND_PCT.index(2)],
+        "duty_pct": duty,
+        "idd_ma": 1e3 * (supply - delivered),
     }
-    for rail, peak in zip(measured, peaks):
+    for rail, peak in zip(rails, around_peaks):
         print(f"level rail {rail:.4f} V peak {peak:.4f} V")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -7,8 +7,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from ovembench import circuit
 
 CODE_STEP = 0.0025
-SEARCH_PCT = [-3, -1.5, 0, 1.5, 3]
-NEAR_PCT = [-1.5, -0.5, 0.5, 1.5]
+SEARCH_PCT = [-2, 0, 2]
+NEAR_PCT = [-2, -0.75, 0.75, 2]
 
 
 def rails(steps):

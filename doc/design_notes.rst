@@ -1,0 +1,63 @@
+Design notes
+============
+
+Each failure met while the cells were designed, with its cause and the fix taken. All were seen in schematic
+simulation.
+
+Reference
+---------
+
+Start-up detector held the loop off
+   A detector referenced to VSS let subthreshold current hold NG near 0.6 V, so the bandgap never started on a
+   10 us ramp. The detector is now a PMOS mirror unit against a weak pull-down, with a PMOS kick into NG.
+
+Line sensitivity of 4.9 mV/V
+   The loop NMOS whose drain sits on the PMOS diode followed VDD, and its drain conductance raised the loop
+   current. A cascode biased 0.45 V above NG now holds that drain, and the pair runs near weak inversion. The
+   sensitivity is 1.5 mV/V (linesens, tt).
+
+Buffer input on the wrong side of the mirror
+   The first buffer closed a positive feedback loop. IN now drives the device on the mirror's output side.
+
+Parameterised capacitor size
+   ``w={param}u`` in an instance line made the Miller capacitor enormous and the buffer's unity-gain frequency
+   600 Hz. Sizes are written as plain numbers.
+
+Buffer zero in the right half plane
+   A 20 kOhm nulling resistor, below 1/gm of the second stage, left 62 deg of margin at ss_cold with 50 pF on the
+   pin. It is 41 kOhm now (68 deg).
+
+Trim search by alterparam
+   A control loop that stepped the code with alterparam and reset lost its vectors at each analysis and took
+   5.5 minutes. drift_trimmed now sweeps one code source in a DC analysis and decodes it into the bits in the
+   testbench.
+
+Clock path and modulator
+------------------------
+
+Case-insensitive net names
+   The divider's internal clock net was named like its CLK port, so both were one node and the buffer drove the
+   pin. Internal nets are ck and ckbar now, and CLK carries a 5 fF wire load in each cell that reads it.
+
+Carrier ringing through zero
+   Each edge charges the secondary's 10 pF through the 2 uH leakage, and the follower's output resistance let the
+   carrier ring back through zero 7 ns after the edge, so the duty read 59.6%. A 20 pF cap_cmim on VAMP and wider
+   leg switches keep the ringing 0.15 V clear of zero.
+
+Splitter skew and leg overlap
+   The two-inverter path ran 40 ps behind the three-inverter path, and one leg overlapped by 80 ps. The PH1 path's
+   first stage was widened and the low-side pull-ups cut, so no leg has both switches on at any corner.
+
+Whole circuit
+-------------
+
+Timestep too small at clock edges
+   With the default reltol of 1e-3 every whole-circuit run stopped at a CLK edge with 'timestep too small', named
+   at an npn13G2 of the bandgap, at a rail node or at the clock net, whichever part of the circuit was kept. The
+   runs go through with reltol=1e-4, which the configuration sets for every simulation. This costs about
+   11 s of CPU for each simulated microsecond of the whole circuit.
+
+Crossing below the set point
+   The first divider put the 0.7 V crossing at 3.281 V (carrier, tt, code 16), 0.57% low, because VREF settled
+   at the zero-TC point of 1.0324 V rather than the planned 1.04 V. The divider's tuning segment was lengthened
+   from 24.8 um to 28.5 um.
