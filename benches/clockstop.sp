@@ -3,6 +3,9 @@ ovem with its clock stopped high for 10 us and restarted, at a large carrier
 .include $ROOT/cells/ovem.sp
 .include $ROOT/benches/transformer.sp
 
+* clock edges stop the default tolerance with 'timestep too small', so this run tightens reltol
+.option reltol=1e-4
+
 Vsupply supply 0 {vdd}
 Rsupply supply vdd 0.5
 

@@ -3,6 +3,9 @@ ovem reference line sensitivity, sense held while the supply steps by 1%
 .include $ROOT/cells/ovem.sp
 .include $ROOT/benches/transformer.sp
 
+* clock edges stop the default tolerance with 'timestep too small', so this run tightens reltol
+.option reltol=1e-4
+
 Vsupply supply 0 pwl(0 {vdd} 10u {vdd} 10.2u {1.01*vdd})
 Rsupply supply vdd 0.5
 Vsense sensesource 0 3.3

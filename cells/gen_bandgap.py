@@ -74,14 +74,14 @@ XSU5 NG SU VDD VDD sg13_hv_pmos w=1u l=1u $ kick into NG, strong enough for a 10
 XCPG VDD PG cap_cmim w=20u l=20u $ 0.6 pF, holds the mirror gates to the rail at high frequency
 XCBG VBG VSS cap_cmim w=40u l=40u $ 2.4 pF, with the 80 kOhm string a pole near 800 Hz
 
-* wire-load estimates
+* wire-load estimates, the array nets for the routing across 24, 192 and 8 units
 CwPG PG VSS 20f
 CwNG NG VSS 20f
 CwNX NX VSS 10f
 CwNC NC VSS 10f
-CwE1 E1 VSS 30f
-CwE2 E2 VSS 60f
-CwE8 E8 VSS 10f
+CwE1 E1 VSS 100f
+CwE2 E2 VSS 300f
+CwE8 E8 VSS 50f
 CwT5 T5 VSS 10f
 CwEO EO VSS 10f
 CwVBG VBG VSS 10f

@@ -54,8 +54,15 @@ Whole circuit
 Timestep too small at clock edges
    With the default reltol of 1e-3 every whole-circuit run stopped at a CLK edge with 'timestep too small', named
    at an npn13G2 of the bandgap, at a rail node or at the clock net, whichever part of the circuit was kept. The
-   runs go through with reltol=1e-4, which the configuration sets for every simulation. This costs about
-   11 s of CPU for each simulated microsecond of the whole circuit.
+   runs go through with reltol=1e-4, which each whole-circuit deck sets for itself. This costs about 11 s of CPU
+   for each simulated microsecond of the whole circuit. Set for every simulation, the same reltol made the
+   operating point of one mismatch sample in 30 fail, so the DC and AC benches keep the default.
+
+Cold start at the first clock edge
+   At ss_cold the carrier run still stopped at the first CLK edge, named at the first npn13G2 of the 1x side. The
+   array nets E1, E2 and E8 carried 30, 60 and 10 fF of estimated wiring, too little for nets that join 24 and
+   192 units across a common-centroid array. With 100, 300 and 50 fF, the estimate for that routing, the run goes
+   through.
 
 Crossing below the set point
    The first divider put the 0.7 V crossing at 3.281 V (carrier, tt, code 16), 0.57% low, because VREF settled

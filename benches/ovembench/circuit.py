@@ -69,6 +69,9 @@ def deck(header, netlist, rails, code, temperature=None):
 .include {ROOT}/cells/ovem.sp
 .include {ROOT}/benches/transformer.sp
 
+* clock edges stop the default tolerance with 'timestep too small', so this run tightens reltol
+.option reltol=1e-4
+
 * rail through its source resistance, sense joined at the load
 Vrail source 0 pwl({programme})
 Rsource source rail 0.5
