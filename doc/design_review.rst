@@ -82,3 +82,31 @@ from the schematic unless they say otherwise.
      - medium
      - The carrier bench also reads the peak at plus and minus 2% of the set point around the crossing it finds.
      - carrier (carrier_high and carrier_low rows, 1.2 V and 0.2 V within 0.15 V) at every corner
+
+Run time
+--------
+
+CPU time of the command benches in one ``signoff run signoff/ovem.toml`` on an 8-core machine, each ngspice run on
+one thread. The carrier bench makes two whole-circuit runs (17 us and 28 us simulated), the regulation bench three
+(17 us, 22.5 us and 22.5 us).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - carrier
+     - 579 s
+     - 778 s
+     - 535 s
+   * - regulation
+     - 770 s
+     - 861 s
+     - 750 s
+
+A whole-circuit run costs 11 to 16 s of CPU for each simulated microsecond, so one transient takes 200 to 330 s,
+against the plan's 90 s. The reltol of 1e-4 that the clock edges need (see the design notes) accounts for about
+half of it, and the 232 npn13G2 instances of the bandgap for most of the rest. The spec check of the whole run took
+1012 s of wall time, inside the 30 minutes that CI aims at.

@@ -30,27 +30,29 @@ the rail through the set point at every corner, because the rail is both the sup
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Set-point error after trim | within 1.5% | -0.009% (code 16) | RESULT_REG_SS | RESULT_REG_FF | regulation |
-| Transfer gain | 7.22 to 7.98 (tt), 6.46 to 8.74 | 7.50 V/V | RESULT_GAIN_SS | RESULT_GAIN_FF | carrier |
-| Carrier peak at 3.3 V, code 16 | | 0.697 V | RESULT_PEAK_SS | RESULT_PEAK_FF | carrier |
-| 0.7 V crossing, code 16 | | 3.2996 V | RESULT_X_SS | RESULT_X_FF | carrier |
-| Carrier 2% below and above the crossing | 0.2 and 1.2 V within 0.15 V | 0.225, 1.205 V | RESULT_RANGE_SS | RESULT_RANGE_FF | carrier |
-| Duty cycle at the primary | 49 to 51% | 49.97% | RESULT_DUTY_SS | RESULT_DUTY_FF | carrier |
+| Set-point error after trim | within 1.5% | -0.009% (code 16) | -0.121% (code 13) | -0.023% (code 18) | regulation |
+| Transfer gain | 7.22 to 7.98 (tt), 6.46 to 8.74 | 7.50 V/V | 7.57 V/V | 7.34 V/V | carrier |
+| Carrier peak at 3.3 V, code 16 | | 0.697 V | 0.578 V | 0.862 V | carrier |
+| 0.7 V crossing, code 16 | | 3.2996 V | 3.3148 V | 3.2775 V | carrier |
+| Carrier 2% below and above the crossing | 0.2 and 1.2 V within 0.15 V | 0.225, 1.205 V | 0.226, 1.215 V | 0.232, 1.185 V | carrier |
+| Duty cycle at the primary | 49 to 51% | 49.97% | 49.97% | 49.97% | carrier |
 | Supply current less the transformer's | 0.5 mA at tt | 0.113 mA | | | carrier |
 | Reference drift, code 16, box method | 60 ppm/C at tt | 8.4 ppm/C | | | drift |
 | Reference drift after trim at 27 C | 40 ppm/C (stretch) | 8.4 ppm/C (code 16) | | | drift_trimmed |
 | Reference spread, sigma over mean, 30 seeds | 0.667% | 0.464% | | | mismatch |
-| Start-up error 50 us after 3.0 V, 10 us and 1 ms ramps | 0.5% | 0.010% | 0.0001% | 0.059% | startup |
+| Start-up error 50 us after 3.0 V, worse of 10 us and 1 ms ramps | 0.5% | 0.005% | 0.0001% | 0.058% | startup |
 | Amplifier phase margin in its network, loaded | 55 deg | 94.6 deg | 95.1 deg | 94.9 deg | loop_gain |
 | Buffer phase margin, VREF pin open and at 50 pF | 55 deg | 79.0 deg | 68.4 deg | 71.9 deg | refbuf_loop |
 | Reference supply rejection, 1 Hz to 10 kHz | 40 dB (stretch) | 51.1 dB | 50.1 dB | 50.8 dB | psrr |
-| Reference line sensitivity, DC | 2 mV/V | 1.52 mV/V | | | linesens |
-| Reference noise, 10 Hz to 100 kHz, estimate from .noise | none (stretch) | 67 uV | | | noise |
-| OUTP, OUTN, VAMP over VDD, clock stopped 10 us | 1.0 | 0.51 | | | clockstop |
+| Reference line sensitivity, DC | 2 mV/V | 1.52 mV/V | 1.63 mV/V | 1.58 mV/V | linesens |
+| Reference noise, 10 Hz to 100 kHz, estimate from .noise | none (stretch) | 67 uV | 63 uV | 76 uV | noise |
+| OUTP, OUTN, VAMP over VDD, clock stopped 10 us | 1.0 | 0.51 | 0.52 | | clockstop |
 | Carrier while the rail ramps and CLK starts 20 us late | 0.2 V | 7 uV | 10 uV | 8 uV | latestart |
 
-A blank cell was not run outside CI. `make test` runs every row at every corner it names and prints the table in
-`build/signoff/ovem/`. The loop model and the drawn core do not exist yet, so the model's agreement (model_gain)
+The figures are those of one `signoff run signoff/ovem.toml` (the table it leaves in
+`build/signoff/ovem/spec/table.md`), except the carrier peak and the crossing at code 16, which the carrier bench
+prints beside its rows. A blank cell is a corner that the row does not name. The chosen trim codes are those of
+the regulation bench at 27 C for each process corner. The loop model and the drawn core do not exist yet, so the model's agreement (model_gain)
 and the core's area are open in `signoff/pending`, and the phase margin has been shown on the schematic only.
 
 ## Use
