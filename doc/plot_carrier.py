@@ -1,0 +1,53 @@
+"""Draws doc/carrier_tt.png from the carrier bench's runs at tt, left in build/ by signoff."""
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+from ovembench import circuit, measure
+
+RUNS = ROOT / "build/signoff/ovem/spec/carrier/tt"
+
+
+def levels_of(name, rails):
+    table = circuit.read_table(RUNS / f"{name}.txt")
+    _, levels = circuit.staircase(rails)
+    measured, peaks = circuit.level_peaks(table, levels)
+    return table, levels, measured, peaks
+
+
+def main():
+    search = [circuit.SET_POINT * (1 + step / 100) for step in (-2, 0, 2)]
+    table, levels, rails, peaks = levels_of("carrier_search", search)
+    first = measure.crossing_rail(rails, peaks, circuit.TARGET_PEAK)
+    around = [first * (1 + step / 100) for step in (-2, -1, 0, 1, 2)]
+    _, _, around_rails, around_peaks = levels_of("carrier_around", around)
+
+    figure, (curve, wave) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
+    curve.plot(around_rails, around_peaks, "o-", label="around the crossing")
+    curve.plot(rails, peaks, "s", label="search run")
+    curve.axhline(circuit.TARGET_PEAK, color="grey", linewidth=0.8)
+    curve.axvline(circuit.SET_POINT, color="grey", linewidth=0.8)
+    curve.set_xlabel("rail (V)")
+    curve.set_ylabel("carrier peak (V)")
+    curve.legend(fontsize=8)
+
+    set_point = levels[1]
+    start = set_point.stop - 1.0e-6
+    times = [time for time in table["time"] if start <= time <= set_point.stop]
+    values = [value for time, value in zip(table["time"], table["vpri"]) if start <= time <= set_point.stop]
+    wave.plot([1e6 * (time - start) for time in times], values)
+    wave.set_xlabel("time (us)")
+    wave.set_ylabel("V(OUTP) - V(OUTN) (V)")
+    figure.suptitle("carrier bench, tt, code 16, schematic", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc/carrier_tt.png")
+
+
+if __name__ == "__main__":
+    main()

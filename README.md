@@ -55,6 +55,15 @@ prints beside its rows. A blank cell is a corner that the row does not name. The
 the regulation bench at 27 C for each process corner. The loop model and the drawn core do not exist yet, so the model's agreement (model_gain)
 and the core's area are open in `signoff/pending`, and the phase margin has been shown on the schematic only.
 
+![Carrier peak against the rail, and the primary voltage at 3.3 V](doc/carrier_tt.png)
+
+The plot shows the carrier bench's two runs at tt, code 16, on the schematic: the peak at each rail level, and
+the primary voltage over the last microsecond at 3.3 V. `doc/plot_carrier.py` draws it from those runs after
+`make test` (it needs matplotlib, which nothing else uses).
+
+The block bench `benches/modulator.sp` measures the loaded follower and leg gains for the loop model. No row
+reads it yet, so `signoff run` does not run it.
+
 ## Use
 
 | Command | What it does |
