@@ -150,3 +150,15 @@ def test_code_bits():
     assert circuit.code_bits(5) == [1, 0, 1, 0, 0]
     with pytest.raises(circuit.RunError):
         circuit.code_bits(32)
+
+
+def test_deck_sets_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib models mos_ss\n.temp -40\n.param vdd=3.0\n")
+    text, levels = circuit.deck(header, tmp_path / "cells.spice", [3.234, 3.3], 16, temperature=27)
+    assert ".temp 27" in text and ".temp -40" not in text
+    assert "Rtrim4 rail trim4 1k" in text and "Rtrim0 0 trim0 1k" in text
+    assert len(levels) == 2
+    header.write_text(".lib models mos_ss\n.param vdd=3.0\n")
+    with pytest.raises(circuit.RunError):
+        circuit.deck(header, tmp_path / "cells.spice", [3.234, 3.3], 16, temperature=27)

@@ -11,7 +11,6 @@ from . import measure
 ROOT = Path(__file__).resolve().parents[2]
 SET_POINT = 3.3
 TARGET_PEAK = 0.7
-PERIOD = 500e-9
 FIRST_DWELL = 6e-6
 DWELL = 5.5e-6
 MEASURE = 2.5e-6
@@ -58,7 +57,9 @@ def deck(header, netlist, rails, code, temperature=None):
     stop = levels[-1].stop
     header_text = Path(header).read_text()
     if temperature is not None:
-        header_text = re.sub(r"(?im)^\.temp\s+\S+", f".temp {temperature}", header_text)
+        header_text, count = re.subn(r"(?im)^\.temp\s+\S+", f".temp {temperature}", header_text)
+        if count != 1:
+            raise RunError(f"{header} has {count} .temp lines, so the run's temperature can't be set")
     programme = " ".join(f"{time:.4e} {rail:.5f}" for time, rail in points)
     trim = "\n".join(
         f"Rtrim{bit} {'rail' if value else '0'} trim{bit} 1k" for bit, value in enumerate(code_bits(code)))
