@@ -68,3 +68,9 @@ Crossing below the set point
    The first divider put the 0.7 V crossing at 3.281 V (carrier, tt, code 16), 0.57% low, because VREF settled
    at the zero-TC point of 1.0324 V rather than the planned 1.04 V. The divider's tuning segment was lengthened
    from 24.8 um to 28.5 um.
+
+No carrier to measure at the lowest level
+   The first carrier bench stepped the rail from 3% below to 3% above the set point in one run. Once the divider
+   centred the crossing, the carrier at 3% below sat under 50 mV, the measurement found no half-periods there and
+   the bench failed. The bench now finds the crossing in a run at 2% below, at and 2% above 3.3 V, then steps the
+   rail by 1% around that crossing in a second run.
