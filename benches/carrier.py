@@ -15,16 +15,16 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     started = circuit.cpu_seconds()
 
-    search = [circuit.SET_POINT * (1 + step / 100) for step in SEARCH_PCT]
-    first, _, peaks, table, levels = circuit.find_crossing(folder, "carrier_search", search, code=16)
+    first, _, peaks, table, levels = circuit.find_crossing(
+        folder, "carrier_search", circuit.rails(circuit.SET_POINT, SEARCH_PCT), code=16)
     set_point = levels[SEARCH_PCT.index(0)]
     times = table["time"]
     duty = measure.duty_cycle_pct(times, table["vpri"], set_point.start, set_point.stop)
     supply = measure.time_average(times, table["irail"], set_point.start, set_point.stop)
     delivered = measure.time_average(times, [abs(value) for value in table["ipri"]], set_point.start, set_point.stop)
 
-    around = [first * (1 + step / 100) for step in AROUND_PCT]
-    crossing, rails, around_peaks, _, _ = circuit.find_crossing(folder, "carrier_around", around, code=16)
+    crossing, rails, around_peaks, _, _ = circuit.find_crossing(
+        folder, "carrier_around", circuit.rails(first, AROUND_PCT), code=16)
     below, above = AROUND_PCT.index(-1), AROUND_PCT.index(1)
 
     figures = {

@@ -11,10 +11,6 @@ SEARCH_PCT = [-2, 0, 2]
 NEAR_PCT = [-2, -0.75, 0.75, 2]
 
 
-def rails(steps):
-    return [circuit.SET_POINT * (1 + step / 100) for step in steps]
-
-
 def code_for(error, code):
     """A higher code raises the reference, and with it the crossing, by one step a code."""
     return min(31, max(0, code - round(error / CODE_STEP)))
@@ -24,15 +20,17 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     temperature = float(os.environ["SIGNOFF_TEMP"])
     started = circuit.cpu_seconds()
+    search = circuit.rails(circuit.SET_POINT, SEARCH_PCT)
+    near = circuit.rails(circuit.SET_POINT, NEAR_PCT)
 
-    untrimmed = circuit.find_crossing(folder, "code16_27c", rails(SEARCH_PCT), 16, temperature=27)[0]
+    untrimmed = circuit.find_crossing(folder, "code16_27c", search, 16, temperature=27)[0]
     code = code_for(untrimmed / circuit.SET_POINT - 1, 16)
-    confirmed = circuit.find_crossing(folder, "chosen_27c", rails(NEAR_PCT), code, temperature=27)[0]
+    confirmed = circuit.find_crossing(folder, "chosen_27c", near, code, temperature=27)[0]
     error_27c = confirmed / circuit.SET_POINT - 1
     chosen = code_for(error_27c, code) if abs(error_27c) > CODE_STEP / 2 else code
     if chosen != code:
         print(f"code {code} left {100 * error_27c:.3f}% at 27 C; code {chosen} is taken unconfirmed")
-    crossing = circuit.find_crossing(folder, "corner", rails(NEAR_PCT), chosen, temperature=temperature)[0]
+    crossing = circuit.find_crossing(folder, "corner", near, chosen, temperature=temperature)[0]
 
     print(f"untrimmed_27c_pct = {100 * (untrimmed / circuit.SET_POINT - 1):.4f}")
     print(f"code = {chosen}")

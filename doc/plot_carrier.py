@@ -9,6 +9,7 @@ import matplotlib.pyplot as plt
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+from carrier import AROUND_PCT, SEARCH_PCT
 from ovembench import circuit, measure
 
 RUNS = ROOT / "build/signoff/ovem/spec/carrier/tt"
@@ -22,11 +23,9 @@ def levels_of(name, rails):
 
 
 def main():
-    search = [circuit.SET_POINT * (1 + step / 100) for step in (-2, 0, 2)]
-    table, levels, rails, peaks = levels_of("carrier_search", search)
+    table, levels, rails, peaks = levels_of("carrier_search", circuit.rails(circuit.SET_POINT, SEARCH_PCT))
     first = measure.crossing_rail(rails, peaks, circuit.TARGET_PEAK)
-    around = [first * (1 + step / 100) for step in (-2, -1, 0, 1, 2)]
-    _, _, around_rails, around_peaks = levels_of("carrier_around", around)
+    _, _, around_rails, around_peaks = levels_of("carrier_around", circuit.rails(first, AROUND_PCT))
 
     figure, (curve, wave) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
     curve.plot(around_rails, around_peaks, "o-", label="around the crossing")
@@ -37,7 +36,7 @@ def main():
     curve.set_ylabel("carrier peak (V)")
     curve.legend(fontsize=8)
 
-    set_point = levels[1]
+    set_point = levels[SEARCH_PCT.index(0)]
     start = set_point.stop - 1.0e-6
     times = [time for time in table["time"] if start <= time <= set_point.stop]
     values = [value for time, value in zip(table["time"], table["vpri"]) if start <= time <= set_point.stop]

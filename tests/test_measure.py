@@ -162,3 +162,7 @@ def test_deck_sets_temperature(tmp_path):
     header.write_text(".lib models mos_ss\n.param vdd=3.0\n")
     with pytest.raises(circuit.RunError):
         circuit.deck(header, tmp_path / "cells.spice", [3.234, 3.3], 16, temperature=27)
+
+
+def test_rails_around_a_centre():
+    assert circuit.rails(3.3, [-2, 0, 1]) == pytest.approx([3.234, 3.3, 3.333])

@@ -46,6 +46,11 @@ def staircase(rails):
     return points, levels
 
 
+def rails(centre, steps_pct):
+    """Rail levels at the given percentages away from centre."""
+    return [centre * (1 + step / 100) for step in steps_pct]
+
+
 def code_bits(code):
     if not 0 <= code <= 31:
         raise RunError(f"trim code {code} is outside 0 to 31")
