@@ -2,7 +2,7 @@ Design notes
 ============
 
 Each failure met while the cells were designed, with its cause and the fix taken. All were seen in schematic
-simulation, in the testbench named or, where none is named, in a block's own trial deck at tt.
+simulation, in the testbench named or, where none is named, in a block's own trial deck.
 
 Reference
 ---------
@@ -21,11 +21,11 @@ Buffer input on the wrong side of the mirror
 
 Parameterised capacitor size
    ``w={param}u`` in an instance line made the Miller capacitor enormous and the buffer's unity-gain frequency
-   600 Hz (refbuf_loop, tt). Sizes are written as plain numbers.
+   600 Hz. Sizes are written as plain numbers.
 
 Buffer zero in the right half plane
-   A 20 kOhm nulling resistor, below 1/gm of the second stage, left 62 deg of margin with 50 pF on the pin
-   (refbuf_loop, ss_cold). It is 41 kOhm now (68 deg).
+   A 20 kOhm nulling resistor, below 1/gm of the second stage, left 62 deg of margin at ss_cold with 50 pF on the
+   pin. It is 41 kOhm now (68 deg).
 
 Trim search by alterparam
    A control loop that stepped the code with alterparam and reset lost its vectors at each analysis and took
@@ -41,7 +41,7 @@ Case-insensitive net names
 
 Carrier ringing through zero
    Each edge charges the secondary's 10 pF through the 2 uH leakage, and the follower's output resistance let the
-   carrier ring back through zero 7 ns after the edge, so the duty read 59.6% (modulator, tt). A 20 pF cap_cmim on VAMP and wider
+   carrier ring back through zero 7 ns after the edge, so the duty read 59.6%. A 20 pF cap_cmim on VAMP and wider
    leg switches keep the ringing 0.15 V clear of zero.
 
 Splitter skew and leg overlap
