@@ -1,5 +1,6 @@
 """Carrier bench: ovem at code 16 on the bench transformer. A first run finds the 0.7 V crossing and reads the
-duty cycle and supply current at the set point; a second run steps the rail in 1% steps around that crossing."""
+duty cycle, supply current, edge overshoot and VAMP's swing at the set point; a second run steps the rail in 1%
+steps around that crossing."""
 import os
 import sys
 from pathlib import Path
@@ -20,8 +21,12 @@ def main():
     set_point = levels[SEARCH_PCT.index(0)]
     times = table["time"]
     duty = measure.duty_cycle_pct(times, table["vpri"], set_point.start, set_point.stop)
-    supply = measure.time_average(times, table["irail"], set_point.start, set_point.stop)
-    delivered = measure.time_average(times, [abs(value) for value in table["ipri"]], set_point.start, set_point.stop)
+    begin, end = measure.whole_periods(times, table["vpri"], set_point.start, set_point.stop)
+    supply = measure.time_average(times, table["irail"], begin, end)
+    delivered = measure.delivered_current(times, table["vpri"], table["ipri"], set_point.start, set_point.stop)
+    window = [index for index, time in enumerate(times) if begin <= time <= end]
+    highest = max(abs(table["vpri"][index]) for index in window)
+    vamp = [table["vamp"][index] for index in window]
 
     crossing, rails, around_peaks, _, _ = circuit.find_crossing(
         folder, "carrier_around", circuit.rails(first, AROUND_PCT), code=16)
@@ -35,6 +40,8 @@ def main():
         "peak_hi_v": around_peaks[AROUND_PCT.index(2)],
         "duty_pct": duty,
         "idd_ma": 1e3 * (supply - delivered),
+        "overshoot_v": highest - peaks[SEARCH_PCT.index(0)],
+        "vamp_swing_v": max(vamp) - min(vamp),
     }
     for rail, peak in zip(rails, around_peaks):
         print(f"level rail {rail:.4f} V peak {peak:.4f} V")

@@ -23,7 +23,7 @@ RT0 bit0 trim0 1k
 * design value as a node, for the search below
 VDESIGN design 0 {vdesign}
 
-Xcore vdd 0 vdd trim0 trim1 trim2 trim3 trim4 vref vea nbias ovem_core
+Xcore vdd 0 vdd trim0 trim1 trim2 trim3 trim4 vref vea vea nbias rgood ovem_core
 
 * next stages: monitor pin load and the modulator at rest
 Cpin vref 0 50p

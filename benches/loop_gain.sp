@@ -10,28 +10,18 @@ Rtrim2 0 trim2 1k
 Rtrim3 0 trim3 1k
 Rtrim4 vdd trim4 1k
 
-* ovem_core as drawn, opened at the amplifier output for the probe
-Xbandgap vdd 0 trim0 trim1 trim2 trim3 trim4 vbg nbias ovem_bandgap
-Xbuffer vdd 0 vbg vrefi nbias ovem_refbuf
-XRpin vrefi vref 0 rppd w=1u l=76u
-Xnetwork sense vrefi inp inn vea 0 ovem_network
-Xamplifier vdd 0 inp inn eao nbias ovem_ea
-CwVBG vbg 0 5f
-CwVREFI vrefi 0 10f
-CwINP inp 0 5f
-CwINN inn 0 5f
-CwVEA vea 0 10f
-CwNBIAS nbias 0 20f
+Xcore vdd 0 sense trim0 trim1 trim2 trim3 trim4 vref eao fb nbias rgood ovem_core
 Cpin vref 0 10p
 
-Vprobe eao vea dc 0 ac {probe_v}
+* probe between the amplifier output and the top of rf
+Vprobe eao fb dc 0 ac {probe_v}
 Iprobe 0 eao dc 0 ac {probe_i}
 
 * modulator in one phase; the resistor stands for the primary's mean load at the set point
 Vph1 ph1 0 {vdd}
 Vph2 ph2 0 0
 Vrest rest 0 0
-Xmodulator vdd 0 vea nbias ph1 ph2 rest outp outn ovem_modulator
+Xmodulator vdd 0 eao nbias ph1 ph2 rest outp outn ovem_modulator
 Rprimary outp outn 2.7k
 
 .param probe_v=1 probe_i=0
@@ -51,7 +41,5 @@ meas ac crossover_hz when loop_db=0
 meas ac crossover_deg find loop_deg when loop_db=0
 let margin = 180 + crossover_deg
 echo "phase_margin_deg = $&margin"
-op
-echo "vea_v = $&v(vea)"
 .endc
 .end

@@ -14,7 +14,7 @@ RT2 trim2 0 1k
 RT1 trim1 0 1k
 RT0 trim0 0 1k
 
-Xcore vdd 0 sense trim0 trim1 trim2 trim3 trim4 vref vea nbias ovem_core
+Xcore vdd 0 sense trim0 trim1 trim2 trim3 trim4 vref vea vea nbias rgood ovem_core
 
 * next stages: monitor pin load and the modulator at rest
 Cpin vref 0 50p

@@ -23,8 +23,8 @@ XN1 NG NG E1 VSS sg13_hv_nmos w=80u l=10u ng=4 $ 800 um2 for offset, near weak i
 XN2 NC NG E2 VSS sg13_hv_nmos w=80u l=10u ng=4
 
 * The cascode holds the drain of XN2 off the rail, because its drain conductance
-* would otherwise raise the loop current by about 1 %/V. XRN lifts NX 0.45 V above NG to bias it.
-XRN NX NG VSS rppd w=1u l={rn_l}u b=3 $ 60 kOhm
+* would otherwise raise the loop current by about 1 %/V. XRN lifts NX about 0.6 V above NG to bias it.
+XRN NX NG VSS rppd w=1u l={rn_l}u b=3 $ 79 kOhm
 XN2C PG NX NC VSS sg13_hv_nmos w=40u l=1u ng=2 $ wide, so its low vgs leaves XN2 0.3 V of margin at ss_cold
 
 * ptat resistor in the 8x emitter
@@ -39,23 +39,23 @@ XROUT VBG T5 VSS rppd w=2u l={rout_l}u b=5 $ sets the zero-TC point with the cod
 {trim}
 
 * trim switches
-XS4 T5 TB4 T4 VSS sg13_hv_nmos w=80u l=0.5u ng=8 $ about 30 Ohm on, small against the 540 Ohm step and its drift
-XS3 T4 TB3 T3 VSS sg13_hv_nmos w=80u l=0.5u ng=8
-XS2 T3 TB2 T2 VSS sg13_hv_nmos w=80u l=0.5u ng=8
-XS1 T2 TB1 T1 VSS sg13_hv_nmos w=80u l=0.5u ng=8
-XS0 T1 TB0 EO VSS sg13_hv_nmos w=80u l=0.5u ng=8
+XS4 T5 TB4 T4 VSS sg13_hv_nmos w=96u l=0.6u ng=8 $ about 30 Ohm on, small against the 540 Ohm step and its drift
+XS3 T4 TB3 T3 VSS sg13_hv_nmos w=96u l=0.6u ng=8
+XS2 T3 TB2 T2 VSS sg13_hv_nmos w=96u l=0.6u ng=8
+XS1 T2 TB1 T1 VSS sg13_hv_nmos w=96u l=0.6u ng=8
+XS0 T1 TB0 EO VSS sg13_hv_nmos w=96u l=0.6u ng=8
 
 * trim bit inverters
 XI4P TB4 TRIM4 VDD VDD sg13_hv_pmos w=1u l=0.5u $ static logic, small
-XI4N TB4 TRIM4 VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XI4N TB4 TRIM4 VSS VSS sg13_hv_nmos w=0.5u l=0.6u
 XI3P TB3 TRIM3 VDD VDD sg13_hv_pmos w=1u l=0.5u
-XI3N TB3 TRIM3 VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XI3N TB3 TRIM3 VSS VSS sg13_hv_nmos w=0.5u l=0.6u
 XI2P TB2 TRIM2 VDD VDD sg13_hv_pmos w=1u l=0.5u
-XI2N TB2 TRIM2 VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XI2N TB2 TRIM2 VSS VSS sg13_hv_nmos w=0.5u l=0.6u
 XI1P TB1 TRIM1 VDD VDD sg13_hv_pmos w=1u l=0.5u
-XI1N TB1 TRIM1 VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XI1N TB1 TRIM1 VSS VSS sg13_hv_nmos w=0.5u l=0.6u
 XI0P TB0 TRIM0 VDD VDD sg13_hv_pmos w=1u l=0.5u
-XI0N TB0 TRIM0 VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XI0N TB0 TRIM0 VSS VSS sg13_hv_nmos w=0.5u l=0.6u
 
 * bias output
 XP4 NBIAS PG VDD VDD sg13_hv_pmos w=10u l=20u ng=1 $ one unit, 2.5 uA
@@ -63,16 +63,14 @@ XNB NBIAS NBIAS VSS VSS sg13_hv_nmos w=4u l=4u ng=1 $ the consumers' mirror unit
 
 * start-up
 * Once the loop carries current, the mirror unit XSU4 pulls SU high against the
-* weak pull-down and turns the kick device off, leaving 0.25 uA in the pull-down.
-XSU1 SU VDD SU1 VSS sg13_hv_nmos w=0.5u l=200u $ three long devices in series for 0.25 uA
-XSU2 SU1 VDD SU2 VSS sg13_hv_nmos w=0.5u l=200u
-XSU3 SU2 VDD VSS VSS sg13_hv_nmos w=0.5u l=200u
-XSU4 SU PG VDD VDD sg13_hv_pmos w=10u l=20u ng=1 $ mirror unit, ten times the pull-down current
+* weak pull-down and turns the kick device off, leaving about 0.7 uA in the pull-down.
+XSU1 SU VDD VSS VSS sg13_hv_nmos w=0.5u l=200u $ one long device, a stack left inner nodes with no dc path
+XSU4 SU PG VDD VDD sg13_hv_pmos w=10u l=20u ng=1 $ mirror unit, three times the pull-down current
 XSU5 NG SU VDD VDD sg13_hv_pmos w=1u l=1u $ kick into NG, strong enough for a 10 us ramp
 
 * filtering
 XCPG VDD PG cap_cmim w=20u l=20u $ 0.6 pF, holds the mirror gates to the rail at high frequency
-XCBG VBG VSS cap_cmim w=40u l=40u $ 2.4 pF, with the 80 kOhm string a pole near 800 Hz
+XCBG VBG VSS cap_cmim w=40u l=40u $ 2.4 pF, with the 80 kOhm string a pole near 0.8 MHz
 
 * wire-load estimates, the array nets for the routing across 24, 192 and 8 units
 CwPG PG VSS 20f
@@ -87,8 +85,6 @@ CwEO EO VSS 10f
 CwVBG VBG VSS 10f
 CwTB4 TB4 VSS 5f
 CwSU SU VSS 2f
-CwSU1 SU1 VSS 1f
-CwSU2 SU2 VSS 1f
 CwNBIAS NBIAS VSS 5f
 """
 

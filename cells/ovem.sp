@@ -1,5 +1,5 @@
 .subckt ovem VDD SENSE VSS CLK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VREF OUTP OUTN
-Xcore VDD VSS SENSE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VREF VEA NBIAS ovem_core
+Xcore VDD VSS SENSE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VREF VEA VEA NBIAS RGOOD ovem_core
 Xdivider VDD VSS CLK Q QB ovem_divider
 Xsplitter VDD VSS Q PH1 PH2 ovem_splitter
 Xwatch VDD VSS CLK REST ovem_clockwatch

@@ -117,19 +117,19 @@ def test_gain_and_its_sign():
 
 def test_table_reading(tmp_path):
     good = tmp_path / "good.txt"
-    good.write_text("time vpri vrail irail ipri\n0 0 3.3 1e-4 0\n1e-9 0.1 3.3 1e-4 1e-5\n")
+    good.write_text("time vpri vrail irail ipri vamp\n0 0 3.3 1e-4 0 0.7\n1e-9 0.1 3.3 1e-4 1e-5 0.7\n")
     table = circuit.read_table(good)
     assert table["vpri"] == [0.0, 0.1]
     garbled = tmp_path / "garbled.txt"
-    garbled.write_text("time vpri vrail irail ipri\n0 0 3.3 1e-4 0\n1e-9 0.1 3.3 x 1e-5\n")
+    garbled.write_text("time vpri vrail irail ipri vamp\n0 0 3.3 1e-4 0 0.7\n1e-9 0.1 3.3 x 1e-5 0.7\n")
     with pytest.raises(measure.MeasureError):
         circuit.read_table(garbled)
     short = tmp_path / "short.txt"
-    short.write_text("time vpri vrail irail ipri\n0 0 3.3 1e-4 0\n1e-9 0.1 3.3\n")
+    short.write_text("time vpri vrail irail ipri vamp\n0 0 3.3 1e-4 0 0.7\n1e-9 0.1 3.3\n")
     with pytest.raises(measure.MeasureError):
         circuit.read_table(short)
     renamed = tmp_path / "renamed.txt"
-    renamed.write_text("time vout vrail irail ipri\n0 0 3.3 1e-4 0\n1e-9 0.1 3.3 1e-4 0\n")
+    renamed.write_text("time vout vrail irail ipri vamp\n0 0 3.3 1e-4 0 0.7\n1e-9 0.1 3.3 1e-4 0 0.7\n")
     with pytest.raises(measure.MeasureError):
         circuit.read_table(renamed)
     with pytest.raises(FileNotFoundError):
@@ -166,3 +166,67 @@ def test_deck_sets_temperature(tmp_path):
 
 def test_rails_around_a_centre():
     assert circuit.rails(3.3, [-2, 0, 1]) == pytest.approx([3.234, 3.3, 3.333])
+
+
+def lagging_current(times, values, lag, amplitude=1e-3):
+    """Primary current that keeps its old direction for lag after each edge of the voltage."""
+    currents = []
+    for time in times:
+        earlier = max(time - lag, 0.0)
+        voltage = measure.value_at(times, values, earlier)
+        currents.append(amplitude if voltage > 0 else -amplitude if voltage < 0 else 0.0)
+    return currents
+
+
+def test_delivered_current_counts_the_return_after_each_edge():
+    times, values = square(0.7, -0.7, 0.5, periods=10)
+    currents = lagging_current(times, values, lag=0.1 * PERIOD / 2)
+    delivered = measure.delivered_current(times, values, currents, 150e-9, times[-1])
+    assert delivered == pytest.approx(0.8e-3, rel=0.02)
+    rectified = measure.time_average(times, [abs(current) for current in currents], 150e-9, times[-1])
+    assert rectified == pytest.approx(1e-3, rel=0.02)
+
+
+def test_delivered_current_sign():
+    times, values = square(0.7, -0.7, 0.5, periods=10)
+    currents = [-current for current in lagging_current(times, values, lag=0.0)]
+    assert measure.delivered_current(times, values, currents, 150e-9, times[-1]) == pytest.approx(-1e-3, rel=0.02)
+
+
+def test_delivered_current_needs_whole_periods_and_clean_input():
+    times, values = square(0.7, -0.7, 0.5, periods=10)
+    currents = lagging_current(times, values, lag=0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.delivered_current(times, values, currents, 150e-9, 150e-9 + 2 * PERIOD)
+    with pytest.raises(measure.MeasureError):
+        measure.delivered_current(times, values, currents[:-5], 150e-9, times[-1])
+    with pytest.raises(measure.MeasureError):
+        measure.delivered_current(times, values, currents[:10] + [math.nan] + currents[11:], 150e-9, times[-1])
+
+
+def test_settle_time_finds_the_last_half_period_outside_the_band():
+    times, values = square(0.7, -0.7, 0.5, periods=16)
+    late = 100e-9 + 4 * PERIOD
+    values = [value * 1.5 if time < late else value for time, value in zip(times, values)]
+    settled_at, settled = measure.settle_time(times, values, 0.0, times[-1], times[-1] - 6 * PERIOD, 0.05)
+    assert settled == pytest.approx(0.7, abs=2e-3)
+    assert settled_at == pytest.approx(late, abs=5e-9)
+    steady_at, _ = measure.settle_time(times, values, late + 10e-9, times[-1], times[-1] - 6 * PERIOD, 0.05)
+    assert steady_at == late + 10e-9
+
+
+def test_settle_time_needs_a_settled_carrier():
+    times, values = square(0.7, -0.7, 0.5, periods=4)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(times, values, 0.0, times[-1], times[-1] - PERIOD, 0.05)
+
+
+def test_rising_edges_count_each_rise_once():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0]
+    values = [0.0, 3.0, 2.0, 3.0, 0.5, 3.2, 3.3, 0.0]
+    assert measure.rising_edges(times, values, 1.0, 2.5) == [1.0, 5.0]
+    assert measure.rising_edges(times, list(reversed(values)), 1.0, 2.5) == [1.0, 4.0]
+    with pytest.raises(measure.MeasureError):
+        measure.rising_edges(times, values[:-1], 1.0, 2.5)
+    with pytest.raises(measure.MeasureError):
+        measure.rising_edges(times, values, 2.5, 1.0)

@@ -15,7 +15,7 @@ FIRST_DWELL = 6e-6
 DWELL = 5.5e-6
 MEASURE = 2.5e-6
 EDGE = 0.2e-6
-COLUMNS = ["time", "vpri", "vrail", "irail", "ipri"]
+COLUMNS = ["time", "vpri", "vrail", "irail", "ipri", "vamp"]
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
                     r"unable to open|undefined parameter|could not find", re.I | re.M)
 
@@ -57,18 +57,18 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(5)]
 
 
-def deck(header, netlist, rails, code, temperature=None):
-    points, levels = staircase(rails)
-    stop = levels[-1].stop
+def circuit_text(header, netlist, programme, code, temperature=None, pin_cap=50e-12, clock_delay=0.3e-6):
+    """ovem on the bench transformer with its rail source, clock, trim pins and pin load; no analysis."""
     header_text = Path(header).read_text()
     if temperature is not None:
         header_text, count = re.subn(r"(?im)^\.temp\s+\S+", f".temp {temperature}", header_text)
         if count != 1:
             raise RunError(f"{header} has {count} .temp lines, so the run's temperature can't be set")
-    programme = " ".join(f"{time:.4e} {rail:.5f}" for time, rail in points)
+    rail = " ".join(f"{time:.4e} {value:.5f}" for time, value in programme)
     trim = "\n".join(
         f"Rtrim{bit} {'rail' if value else '0'} trim{bit} 1k" for bit, value in enumerate(code_bits(code)))
-    text = f"""ovem whole circuit on the bench transformer
+    pin = f"Cvref vref 0 {pin_cap:.4g}" if pin_cap > 0 else "* no capacitance on the pin"
+    return f"""ovem whole circuit on the bench transformer
 {header_text}
 .include {netlist}
 .include {ROOT}/cells/ovem_core.sp
@@ -79,37 +79,48 @@ def deck(header, netlist, rails, code, temperature=None):
 .option reltol=1e-4
 
 * rail through its source resistance, sense joined at the load
-Vrail source 0 pwl({programme})
+Vrail source 0 pwl({rail})
 Rsource source rail 0.5
 
 * clock from logic on the same rail, 100 ohm and 2 ns edges
-Vclock clocksource 0 pulse(0 {SET_POINT} 0.3u 2n 2n 123n 250n)
+Vclock clockunit 0 pulse(0 1 {clock_delay:.4g} 2n 2n 123n 250n)
+Bclock clocksource 0 v=v(clockunit)*v(rail)
 Rclock clocksource clk 100
 
 {trim}
 
 Xdut rail rail 0 clk trim0 trim1 trim2 trim3 trim4 vref outp outn ovem
-Cvref vref 0 10p
-Xtransformer outp outn secp secn bench_transformer
 
+* the VREF pin's largest stated resistive load, and its capacitance
+Rvref vref 0 1meg
+{pin}
+Xtransformer outp outn secp secn bench_transformer
+"""
+
+
+def deck(header, netlist, rails, code, temperature=None):
+    points, levels = staircase(rails)
+    stop = levels[-1].stop
+    text = circuit_text(header, netlist, points, code, temperature) + f"""
 .control
-save v(outp) v(outn) v(rail) i(vrail) i(v.xtransformer.vprimary)
+save v(outp) v(outn) v(rail) i(vrail) i(v.xtransformer.vprimary) v(xdut.xmodulator.vamp)
 tran 2n {stop:.4e} 0 5n
 let vpri = v(outp) - v(outn)
 let vrail = v(rail)
 let irail = -i(vrail)
 let ipri = i(v.xtransformer.vprimary)
+let vamp = v(xdut.xmodulator.vamp)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata ovem_run.txt vpri vrail irail ipri
+wrdata ovem_run.txt vpri vrail irail ipri vamp
 .endc
 .end
 """
     return text, levels
 
 
-def run(folder, name, text):
+def run(folder, name, text, columns=COLUMNS):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
@@ -129,16 +140,16 @@ def run(folder, name, text):
         raise RunError(f"ngspice wrote no data for {path}")
     final = folder / f"{name}.txt"
     output.replace(final)
-    return read_table(final)
+    return read_table(final, columns), log
 
 
-def read_table(path):
+def read_table(path, columns=COLUMNS):
     lines = Path(path).read_text().splitlines()
     if not lines:
         raise measure.MeasureError(f"{path} is empty")
     names = lines[0].split()
-    if names != COLUMNS:
-        raise measure.MeasureError(f"{path} has columns {names}, expected {COLUMNS}")
+    if names != list(columns):
+        raise measure.MeasureError(f"{path} has columns {names}, expected {list(columns)}")
     columns = [[] for _ in names]
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
@@ -168,7 +179,7 @@ def find_crossing(folder, name, rails, code, temperature=None):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     text, levels = deck(header, netlist, rails, code, temperature)
-    table = run(folder, name, text)
+    table = run(folder, name, text)[0]
     measured_rails, peaks = level_peaks(table, levels)
     crossing = measure.crossing_rail(measured_rails, peaks, TARGET_PEAK)
     return crossing, measured_rails, peaks, table, levels

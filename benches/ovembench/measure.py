@@ -69,13 +69,16 @@ def _crossings_in(times, values, start, stop, hysteresis):
     return [crossing for crossing in zero_crossings(times, values, hysteresis) if start <= crossing[0] <= stop]
 
 
+def half_periods(times, values, start, stop, hysteresis=0.05):
+    """(end time, signed mean over its last 40%) of each whole half-period in the window."""
+    crossings = _crossings_in(times, values, start, stop, hysteresis)
+    return [(end, time_average(times, values, begin + 0.6 * (end - begin), end))
+            for (begin, _), (end, _) in zip(crossings, crossings[1:])]
+
+
 def half_period_levels(times, values, start, stop, hysteresis=0.05):
     """Signed mean of each whole half-period in the window, over its last 40%."""
-    crossings = _crossings_in(times, values, start, stop, hysteresis)
-    levels = []
-    for (begin, _), (end, _) in zip(crossings, crossings[1:]):
-        levels.append(time_average(times, values, begin + 0.6 * (end - begin), end))
-    return levels
+    return [level for _, level in half_periods(times, values, start, stop, hysteresis)]
 
 
 def carrier_peak(times, values, start, stop, minimum_periods=4, hysteresis=0.05):
@@ -102,6 +105,57 @@ def duty_cycle_pct(times, values, start, stop, minimum_periods=4, hysteresis=0.0
     if count < minimum_periods:
         raise MeasureError(f"only {count} whole periods between {start:g} and {stop:g} s, {minimum_periods} needed")
     return 100.0 * high / period
+
+
+def whole_periods(times, values, start, stop, minimum_periods=4, hysteresis=0.05):
+    """First and last rising zero crossing in the window, so that a mean over them spans whole periods."""
+    rising = [time for time, sign in _crossings_in(times, values, start, stop, hysteresis) if sign == 1]
+    if len(rising) < minimum_periods + 1:
+        raise MeasureError(f"only {max(len(rising) - 1, 0)} whole periods between {start:g} and {stop:g} s, "
+                           f"{minimum_periods} needed")
+    return rising[0], rising[-1]
+
+
+def delivered_current(times, vpri, ipri, start, stop, threshold=0.05, minimum_periods=4):
+    """Net current that the high sides carry from VAMP into the primary, over whole periods.
+
+    The high side that is on sets the sign of the primary voltage, so the primary current counts positive
+    while it flows the way the voltage drives it and negative while it returns after an edge; within
+    +/- threshold of zero neither high side is counted."""
+    _check_trace(times, ipri)
+    begin, end = whole_periods(times, vpri, start, stop, minimum_periods)
+    driven = [current if voltage > threshold else -current if voltage < -threshold else 0.0
+              for voltage, current in zip(vpri, ipri)]
+    return time_average(times, driven, begin, end)
+
+
+def settle_time(times, values, start, stop, settled_from, tolerance, minimum_periods=4):
+    """End of the last half-period whose level lies further than tolerance from the settled peak.
+
+    The settled peak is the carrier peak from settled_from to stop; start is returned when every
+    half-period is inside the band."""
+    settled = carrier_peak(times, values, settled_from, stop, minimum_periods)
+    late = start
+    for end, level in half_periods(times, values, start, stop):
+        if abs(abs(level) - settled) > tolerance:
+            late = end
+    return late, settled
+
+
+def rising_edges(times, values, low, high):
+    """Times at which the trace rises through high after last being below low."""
+    _check_trace(times, values)
+    if not high > low:
+        raise MeasureError(f"rising threshold {high:g} is not above {low:g}")
+    edges = []
+    armed = values[0] < low
+    for index in range(1, len(times)):
+        if values[index] < low:
+            armed = True
+        elif armed and values[index] >= high:
+            edges.append(times[index])
+            armed = False
+    return edges
 
 
 def _curve(rails, peaks):

@@ -1,0 +1,59 @@
+"""High rail: rail and SENSE held at 3.6 V from the operating point, so the clamp holds the carrier."""
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from ovembench import circuit, measure, stress
+
+RAIL = 3.6
+STOP = 15e-6
+MEASURE_FROM = 10e-6
+COLUMNS = ["time", "vpri", "vrail", "outp", "outn", "vamp"]
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    started = circuit.cpu_seconds()
+
+    found = stress.devices(stress.read_subcircuits([netlist, circuit.ROOT / "cells/ovem_core.sp",
+                                                    circuit.ROOT / "cells/ovem.sp"]),
+                           "ovem", "xdut", ["rail", "rail", "0", "clk", "trim0", "trim1", "trim2", "trim3",
+                                            "trim4", "vref", "outp", "outn"])
+    saves = " ".join(f"v({net})" for net in stress.saved_nets(found))
+    control = "\n".join(stress.control_lines(found))
+    text = circuit.circuit_text(header, netlist, [(0.0, RAIL), (STOP, RAIL)], 16) + f"""
+.control
+save v(outp) v(outn) v(rail) v(xdut.xmodulator.vamp) {saves}
+tran 2n {STOP:.4e} 0 5n
+let vpri = v(outp) - v(outn)
+let vrail = v(rail)
+let outp = v(outp)
+let outn = v(outn)
+let vamp = v(xdut.xmodulator.vamp)
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata ovem_run.txt {' '.join(COLUMNS[1:])}
+{control}
+.endc
+.end
+"""
+    table, log = circuit.run(folder, "highrail", text, COLUMNS)
+    times = table["time"]
+    peak = measure.carrier_peak(times, table["vpri"], MEASURE_FROM, STOP)
+    highest = max(max(p, n, a) for p, n, a in zip(table["outp"], table["outn"], table["vamp"]))
+    (gate, gate_device), (drain, drain_device) = stress.worst(log, found)
+
+    print(f"peak_v = {peak:.4g}")
+    print(f"peak_ratio = {highest / min(table['vrail']):.4g}")
+    print(f"vgs_max_v = {gate:.4g}")
+    print(f"vds_max_v = {drain:.4g}")
+    print(f"largest gate voltage on {gate_device}, drain-source on {drain_device}")
+    print(f"cpu_s = {circuit.cpu_seconds() - started:.4g}")
+
+
+if __name__ == "__main__":
+    main()
