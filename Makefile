@@ -1,7 +1,14 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: run test generated unit signoff pending
+CROSSING_CORNERS := ss_hot ff_cold ff_hot_low ss_bcs ff_wcs
+CROSSING_BENCHES := railsweep startup refbuf_loop loop_gain carrier
+CROSSING_LOGS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)__$(bench).log))
+AT_startup := --at ramp=1e-5
+AT_refbuf_loop := --at cpin=5e-11
+
+.PHONY: run test generated unit signoff pending gds rules layout-plot crossings mismatch300 trim-mismatch FORCE
 
 run:
 	signoff sim signoff/ovem.toml carrier --corner tt
@@ -22,3 +29,33 @@ generated:
 	$(PYTHON) cells/gen_network.py
 	$(PYTHON) cells/gen_bandgap.py
 	git diff --exit-code -- cells
+
+gds:
+	$(KLAYOUT_PYTHON) layout/ovem_core.py
+
+rules: gds
+	$(KLAYOUT_PYTHON) layout/rules.py build/gds/ovem_core.gds ovem_core
+
+layout-plot: gds
+	$(KLAYOUT_PYTHON) doc/plot_layout.py build/gds/ovem_core.gds doc/ovem_core_layout.png
+
+# records outside CI; a run that fails is recorded as it stands
+crossings: $(CROSSING_LOGS)
+	$(PYTHON) benches/record.py crossings --title "Blocks at the crossings of the ranges" \
+		--command "make crossings" --output doc/crossings.rst $^
+
+build/crossings/%.log: FORCE
+	@mkdir -p build/crossings
+	-signoff sim benches/crossings.toml $(word 2,$(subst __, ,$*)) --corner $(word 1,$(subst __, ,$*)) \
+		$(AT_$(word 2,$(subst __, ,$*))) --out build/crossings/$* > $@ 2>&1
+
+mismatch300:
+	signoff sim signoff/ovem.toml mismatch --corner tt --samples 300 --out build/mismatch300 > build/mismatch300.log 2>&1
+	$(PYTHON) benches/record.py samples --title "Reference spread over 300 samples" \
+		--command "make mismatch300" --output doc/mismatch300.rst build/mismatch300/spec/mismatch vref_v rgood_frac
+
+trim-mismatch:
+	signoff sim signoff/ovem.toml trim_mismatch --corner tt --samples 20 --out build/trim_mismatch > build/trim_mismatch.log 2>&1
+	$(PYTHON) benches/record.py samples --listing --title "Set point after the 27 C trim under mismatch" \
+		--command "make trim-mismatch" --output doc/trim_mismatch.rst build/trim_mismatch/spec/trim_mismatch \
+		code error_27c_pct error_cold_pct error_hot_pct

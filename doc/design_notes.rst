@@ -32,6 +32,27 @@ Trim search by alterparam
    5.5 minutes. drift_trimmed now sweeps one code source in a DC analysis and decodes it into the bits in the
    testbench.
 
+Start-up chain with floating nodes
+   The start-up pull-down was three 200 um NMOS in series with their gates on the rail. While the rail was below
+   their threshold the two inner nodes had no DC path, and during a 10 us ramp they reached 10.2 V (startup deck
+   at tt, inner nodes saved). One 200 um device now sinks about 0.7 uA, a third of the mirror unit that turns the
+   kick off.
+
+Buffer overshoot at start-up
+   With 50 pF on the pin and a 10 us ramp, VREFI overshot its final value by 21% (core trial deck at tt). The
+   buffer is dead until the rail passes about 2.3 V, while VBG is already near 0.9 V, so VREFI slews behind the
+   pin's RC. During the slew D2 falls to ground, and after VREFI passes VBG the first stage needs most of a
+   microsecond to lift it back. Raising the class-A pull-up from 7.5 to 37.5 uA alone left 18% (the wider second
+   stage loaded D2), and a smaller Miller capacitor alone 19%. An ideal floor on D2 showed that the overshoot
+   falls to about 2% once D2 stays near 0.6 V. The buffer now has a 20 uA tail, wide current-source PMOS with
+   0.3 V of overdrive, a 1.5 pF Miller capacitor and a transistor floor (XNK) that holds D2 about 0.27 V under
+   its working level; the overshoot is 0.79% at tt, and the margin into 50 pF is 94 deg or more.
+
+Reference-good outputs stuck at the tail
+   In the first ovem_refgood the three comparator outputs drove a NAND directly. A PMOS pair's output only rises
+   to its tail node, about 1.7 V, so the NAND's PMOS stayed on and the timer never ran (core trial deck at tt).
+   Each output now drives a common-source NMOS stage with a 0.5 uA load, and any of them clears the timer.
+
 Clock path and modulator
 ------------------------
 
@@ -68,6 +89,11 @@ Crossing below the set point
    The first divider put the 0.7 V crossing at 3.281 V (carrier, tt, code 16), 0.57% low, because VREF settled
    at the zero-TC point of 1.0324 V rather than the planned 1.04 V. The divider's tuning segment was lengthened
    from 24.8 um to 28.5 um.
+
+Trim under mismatch lost its code
+   In the first trim_mismatch deck the chosen code was named code, which the DC plot also holds as the code
+   source's node, and the vectors made before each analysis were gone after it. The code and the errors now pass
+   between analyses as shell variables.
 
 No carrier to measure at the lowest level
    The first carrier bench stepped the rail from 3% below to 3% above the set point in one run. Once the divider
