@@ -42,8 +42,8 @@ XMC1 OC DC VSS VSS sg13_hv_nmos w=4u l=4u ng=1
 * headroom, low below about 2.2 V
 * Below about 2.2 V the loop is out of regulation and VBG falls faster than the divided rail, so the
 * comparison above passes again. Two pmos diodes and one nmos threshold keep the flag low there.
-XS1 S1 S1 VDD VDD sg13_hv_pmos w=2u l=2u ng=1 $ diode stack
-XS2 SY SY S1 S1 sg13_hv_pmos w=2u l=2u ng=1
+XS1 S1 S1 VDD VDD sg13_hv_pmos w=10u l=2u ng=1 $ diode stack, wide so the trip follows the thresholds
+XS2 SY SY S1 S1 sg13_hv_pmos w=10u l=2u ng=1
 XSN SY NBIAS VSS VSS sg13_hv_nmos w=4u l=4u ng=1 $ 2.5 uA sink
 XSL YB PBR VDD VDD sg13_hv_pmos w=2u l=5u ng=1 $ 0.5 uA load
 XSD YB SY VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 $ pulls YB low once SY passes its threshold
