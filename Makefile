@@ -13,12 +13,12 @@ AT_refbuf_loop := --at cpin=5e-11
 run:
 	signoff sim signoff/ovem.toml carrier --corner tt
 
-test: generated unit signoff pending
+test: generated unit rules signoff pending
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: gds
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:

@@ -71,32 +71,15 @@ XSU5 NG SU VDD VDD sg13_hv_pmos w=1u l=1u $ kick into NG, strong enough for a 10
 * filtering
 XCPG VDD PG cap_cmim w=20u l=20u $ 0.6 pF, holds the mirror gates to the rail at high frequency
 XCBG VBG VSS cap_cmim w=40u l=40u $ 2.4 pF, with the 80 kOhm string a pole near 0.8 MHz
-
-* wire-load estimates, the array nets for the routing across 24, 192 and 8 units
-CwPG PG VSS 20f
-CwNG NG VSS 20f
-CwNX NX VSS 10f
-CwNC NC VSS 10f
-CwE1 E1 VSS 100f
-CwE2 E2 VSS 300f
-CwE8 E8 VSS 50f
-CwT5 T5 VSS 10f
-CwEO EO VSS 10f
-CwVBG VBG VSS 10f
-CwTB4 TB4 VSS 5f
-CwSU SU VSS 2f
-CwNBIAS NBIAS VSS 5f
 """
 
 TAIL = ".ends ovem_bandgap\n"
-
 
 def array(prefix, node_cb, node_e, count):
     lines = []
     for i in range(count):
         lines.append(f"X{prefix}{i} {node_cb} {node_cb} {node_e} VSS npn13G2 Nx=1 selft=0\n")
     return "".join(lines)
-
 
 def trim_chain(unit_l):
     lines = []
@@ -112,7 +95,6 @@ def trim_chain(unit_l):
         top = bottom
     return "\n".join(lines)
 
-
 def main():
     params = dict(rn_l=76, rptat_l=56, rout_l=89, rout_b=5, unit_l=3.9)
     for arg in sys.argv[2:]:
@@ -125,7 +107,6 @@ def main():
     text += "\n" + TAIL
     out = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else pathlib.Path(__file__).with_name("ovem_bandgap.sp")
     out.write_text(text)
-
 
 if __name__ == "__main__":
     main()

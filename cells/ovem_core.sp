@@ -9,12 +9,4 @@ XRpin VREFI VREF VSS rppd w=1u l=76u
 * FB is joined to VEA one level up, so that a probe can open the loop there
 Xnetwork SENSE VREFI INP INN FB VSS ovem_network
 Xamplifier VDD VSS INP INN VEA NBIAS ovem_ea
-
-* wire-load estimates
-CwVBG VBG VSS 5f
-CwVREFI VREFI VSS 10f
-CwINP INP VSS 5f
-CwINN INN VSS 5f
-CwVEA VEA VSS 10f
-CwNBIAS NBIAS VSS 20f
 .ends ovem_core

@@ -19,11 +19,4 @@ XM7 OUT pbias VDD VDD sg13_hv_pmos w=40u l=2u $ 25 uA, swings to 0.3 v below vdd
 * compensation
 XRZ x z VSS rppd w=0.5u l=40u $ 21 kohm puts the zero in the left half plane
 XCC z OUT cap_cmim w=30u l=30u $ 1.35 pf, loop crossover near 180 khz at a gain of 31
-
-* wire-load estimates
-Cwtail tail VSS 5f
-Cwx x VSS 5f
-Cwd1 d1 VSS 5f
-Cwz z VSS 5f
-Cwpbias pbias VSS 10f
 .ends ovem_ea

@@ -47,14 +47,4 @@ XNK VDD KG D2 VSS sg13_hv_nmos w=10u l=2u ng=1 $ clamp
 * miller compensation
 XRZ D2 DZ VSS rppd w=1u l=160u $ 41 kOhm, above 1/gm of the second stage so the zero leads
 XCC DZ OUT cap_cmim w=32u l=32u $ 1.5 pF, short slew recovery at D2 with the 37.5 uA second stage
-
-* wire-load estimates
-CwPB PB VSS 10f
-CwTAIL TAIL VSS 5f
-CwD1 D1 VSS 5f
-CwD2 D2 VSS 5f
-CwDZ DZ VSS 3f
-CwOUT OUT VSS 5f
-CwKG KG VSS 2f
-CwKR KR VSS 2f
 .ends ovem_refbuf

@@ -73,16 +73,4 @@ XTP3 TP SB VSS VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ feedback sets the hysteresis
 XTN3 TN SB VDD VSS sg13_hv_nmos w=1u l=0.6u ng=1
 XOP RGOOD SB VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
 XON RGOOD SB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
-
-* wire-load estimates
-CwOA OA VSS 3f
-CwOB OB VSS 3f
-CwOC OC VSS 3f
-CwOAB OAB VSS 2f
-CwOBB OBB VSS 2f
-CwOCB OCB VSS 2f
-CwYB YB VSS 2f
-CwQC QC VSS 3f
-CwSB SB VSS 2f
-CwRGOOD RGOOD VSS 5f
 .ends ovem_refgood
