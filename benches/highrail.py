@@ -18,8 +18,7 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     started = circuit.cpu_seconds()
 
-    found = stress.devices(stress.read_subcircuits([netlist, circuit.ROOT / "cells/ovem_core.sp",
-                                                    circuit.ROOT / "cells/ovem.sp"]),
+    found = stress.devices(stress.read_subcircuits([netlist, circuit.ROOT / "cells/ovem.sp"]),
                            "ovem", "xdut", ["rail", "rail", "0", "clk", "trim0", "trim1", "trim2", "trim3",
                                             "trim4", "vref", "outp", "outn"])
     saves = " ".join(f"v({net})" for net in stress.saved_nets(found))

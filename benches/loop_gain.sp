@@ -21,7 +21,7 @@ Iprobe 0 eao dc 0 ac {probe_i}
 Vph1 ph1 0 {vdd}
 Vph2 ph2 0 0
 Vrest rest 0 0
-Xmodulator vdd 0 eao nbias ph1 ph2 rest outp outn ovem_modulator
+Xmodulator vdd 0 eao vref nbias ph1 ph2 rest outp outn ovem_modulator
 Rprimary outp outn 2.7k
 
 .param probe_v=1 probe_i=0

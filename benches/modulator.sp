@@ -2,27 +2,40 @@ ovem modulator driven by the clock path into the bench transformer
 
 .include $ROOT/benches/transformer.sp
 
+* the direct newton step from zero ends in nan at ss_cold and spoils the later steps, so the
+* operating point starts with gmin stepping
+.option noopiter
+
 * supply, split for the current readings
 Vsupply vdd 0 {vdd}
 Vclockpath vdd vddclock 0
 Vmodulator vdd vddmod 0
 
-* 4 mhz clock through 100 ohm
-Vclock clocksource 0 pulse(0 {vdd} 5n 2n 2n 123n 250n)
+* 4 mhz clock from the rail through 100 ohm
+Vunit unit 0 pulse(0 1 5n 2n 2n 123n 250n)
+Bclock clocksource 0 v=v(vdd)*v(unit)
 Rclock clocksource clk 100
+
+* reference good shortly after the start
+Vrgood rgoodsource 0 pwl(0 0 0.3u 0 0.5u {vdd})
+Rrgood rgoodsource rgood 10k
 
 * bias diode of the bandgap's kind
 Ibias vdd nbias 2.5u
 XNbias nbias nbias 0 0 sg13_hv_nmos w=4u l=4u
 
+* reference pin behind its 20 kOhm
+Vreference referencesource 0 1.0324
+Rreference referencesource vref 20k
+
 * error voltage: set point, two levels around it, then off for the drive current
 Vea easource 0 pwl(0 1.6 8u 1.6 8.02u 1.57 12u 1.57 12.02u 1.63 16u 1.63 16.02u 0)
 Rea easource vea 1k
 
-Xdivider vddclock 0 clk q qb ovem_divider
+Xdivider vddclock 0 clk rest q qb ovem_divider
 Xsplitter vddclock 0 q ph1 ph2 ovem_splitter
-Xwatch vddclock 0 clk rest ovem_clockwatch
-Xmodulator vddmod 0 vea nbias ph1 ph2 rest outp outn ovem_modulator
+Xwatch vddclock 0 clk rgood rest ovem_clockwatch
+Xmodulator vddmod 0 vea vref nbias ph1 ph2 rest outp outn ovem_modulator
 Xtransformer outp outn secp secn bench_transformer
 
 * wire-load estimates

@@ -21,7 +21,7 @@ Cpin vref 0 50p
 RREST vdd rest 1k
 RPH1 ph1 0 1k
 RPH2 ph2 0 1k
-Xmodulator vdd 0 vea nbias ph1 ph2 rest outp outn ovem_modulator
+Xmodulator vdd 0 vea vref nbias ph1 ph2 rest outp outn ovem_modulator
 ROUTP outp 0 1meg
 ROUTN outn 0 1meg
 

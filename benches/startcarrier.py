@@ -20,8 +20,7 @@ def main():
     pin_cap = float(os.environ.get("SIGNOFF_CPIN", "50e-12"))
     started = circuit.cpu_seconds()
 
-    found = stress.devices(stress.read_subcircuits([netlist, circuit.ROOT / "cells/ovem_core.sp",
-                                                    circuit.ROOT / "cells/ovem.sp"]),
+    found = stress.devices(stress.read_subcircuits([netlist, circuit.ROOT / "cells/ovem.sp"]),
                            "ovem", "xdut", ["rail", "rail", "0", "clk", "trim0", "trim1", "trim2", "trim3",
                                             "trim4", "vref", "outp", "outn"])
     probes = "v(outp) v(outn) v(rail) v(xdut.xcore.vrefi) v(xdut.rgood) v(xdut.xmodulator.vamp)"

@@ -25,7 +25,7 @@ Rpin vref 0 1meg
 VPH1 ph1 0 {vdd}
 VPH2 ph2 0 0
 VREST rest 0 0
-Xmodulator vdd 0 vea nbias ph1 ph2 rest outp outn ovem_modulator
+Xmodulator vdd 0 vea vref nbias ph1 ph2 rest outp outn ovem_modulator
 Rprimary outp outn 2.7k
 
 .control

@@ -1,58 +1,77 @@
-.subckt ovem_divider VDD VSS CLK Q QB
+.subckt ovem_divider VDD VSS CLK REST Q QB
 
 * clock buffer
-XPbuf1 ckbar CLK VDD VDD sg13_hv_pmos w=2.5u l=0.45u $ p/n 2.5 for equal rise and fall
-XNbuf1 ckbar CLK VSS VSS sg13_hv_nmos w=1u l=0.45u $ light load on the clock pin
-XPbuf2 ck ckbar VDD VDD sg13_hv_pmos w=5u l=0.45u $ drives the slave gates
-XNbuf2 ck ckbar VSS VSS sg13_hv_nmos w=2u l=0.45u $ drives the slave gates
+XPbuf1 ckbar CLK VDD VDD sg13_hv_pmos w=2u l=0.5u $ light load on the clock pin
+XNbuf1 ckbar CLK VSS VSS sg13_hv_nmos w=1u l=0.6u
+XPbuf2 ck ckbar VDD VDD sg13_hv_pmos w=4u l=0.5u $ drives the slave gates
+XNbuf2 ck ckbar VSS VSS sg13_hv_nmos w=2u l=0.6u
+
+* clear
+* REST holds mq and lqb high, so Q is low and the master already holds the next state. Released
+* while the clock is low, the divider toggles on the next rising edge.
+XPrest restb REST VDD VDD sg13_hv_pmos w=2u l=0.5u
+XNrest restb REST VSS VSS sg13_hv_nmos w=1u l=0.6u
 
 * master, open while ck is low
-XPm1a m1 lqb VDD VDD sg13_hv_pmos w=2.5u l=0.45u $ nand2 unit, one pmos against two series nmos
-XPm1b m1 ckbar VDD VDD sg13_hv_pmos w=2.5u l=0.45u $ nand2 unit
-XNm1a m1 lqb m1x VSS sg13_hv_nmos w=2u l=0.45u $ series pair at twice the inverter width
-XNm1b m1x ckbar VSS VSS sg13_hv_nmos w=2u l=0.45u $ series pair
-XPm2a m2 lq VDD VDD sg13_hv_pmos w=2.5u l=0.45u $ nand2 unit
-XPm2b m2 ckbar VDD VDD sg13_hv_pmos w=2.5u l=0.45u $ nand2 unit
-XNm2a m2 lq m2x VSS sg13_hv_nmos w=2u l=0.45u $ series pair
-XNm2b m2x ckbar VSS VSS sg13_hv_nmos w=2u l=0.45u $ series pair
-XPmqa mq m1 VDD VDD sg13_hv_pmos w=2.5u l=0.45u $ latch nand, same as the input nand
-XPmqb mq mqb VDD VDD sg13_hv_pmos w=2.5u l=0.45u $ latch nand
-XNmqa mq m1 mqx VSS sg13_hv_nmos w=2u l=0.45u $ series pair
-XNmqb mqx mqb VSS VSS sg13_hv_nmos w=2u l=0.45u $ series pair
-XPmba mqb m2 VDD VDD sg13_hv_pmos w=2.5u l=0.45u $ latch nand
-XPmbb mqb mq VDD VDD sg13_hv_pmos w=2.5u l=0.45u $ latch nand
-XNmba mqb m2 mbx VSS sg13_hv_nmos w=2u l=0.45u $ series pair
-XNmbb mbx mq VSS VSS sg13_hv_nmos w=2u l=0.45u $ series pair
+* the third input is REST on one side of each pair and a dummy tied on the other, for equal delay
+XPm1a m1 lqb VDD VDD sg13_hv_pmos w=2u l=0.5u $ nand2 unit
+XPm1b m1 ckbar VDD VDD sg13_hv_pmos w=2u l=0.5u
+XNm1a m1 lqb m1x1 VSS sg13_hv_nmos w=2u l=0.6u $ series pair
+XNm1b m1x1 ckbar VSS VSS sg13_hv_nmos w=2u l=0.6u
+XPm2a m2 lq VDD VDD sg13_hv_pmos w=2u l=0.5u
+XPm2b m2 ckbar VDD VDD sg13_hv_pmos w=2u l=0.5u
+XNm2a m2 lq m2x1 VSS sg13_hv_nmos w=2u l=0.6u
+XNm2b m2x1 ckbar VSS VSS sg13_hv_nmos w=2u l=0.6u
+XPmqa mq m1 VDD VDD sg13_hv_pmos w=2u l=0.5u
+XPmqb mq mqb VDD VDD sg13_hv_pmos w=2u l=0.5u
+XPmqc mq restb VDD VDD sg13_hv_pmos w=2u l=0.5u $ nand3, pmos against three series nmos
+XNmqa mq m1 mqx1 VSS sg13_hv_nmos w=3u l=0.6u $ three in series at three units
+XNmqb mqx1 mqb mqx2 VSS sg13_hv_nmos w=3u l=0.6u
+XNmqc mqx2 restb VSS VSS sg13_hv_nmos w=3u l=0.6u
+XPmba mqb m2 VDD VDD sg13_hv_pmos w=2u l=0.5u
+XPmbb mqb mq VDD VDD sg13_hv_pmos w=2u l=0.5u
+XPmbc mqb VDD VDD VDD sg13_hv_pmos w=2u l=0.5u $ dummy input
+XNmba mqb m2 mbx1 VSS sg13_hv_nmos w=3u l=0.6u
+XNmbb mbx1 mq mbx2 VSS sg13_hv_nmos w=3u l=0.6u
+XNmbc mbx2 VDD VSS VSS sg13_hv_nmos w=3u l=0.6u
 
 * slave, open while ck is high
-XPs1a s1 mq VDD VDD sg13_hv_pmos w=2.5u l=0.45u $ nand2 unit
-XPs1b s1 ck VDD VDD sg13_hv_pmos w=2.5u l=0.45u $ nand2 unit
-XNs1a s1 mq s1x VSS sg13_hv_nmos w=2u l=0.45u $ series pair
-XNs1b s1x ck VSS VSS sg13_hv_nmos w=2u l=0.45u $ series pair
-XPs2a s2 mqb VDD VDD sg13_hv_pmos w=2.5u l=0.45u $ nand2 unit
-XPs2b s2 ck VDD VDD sg13_hv_pmos w=2.5u l=0.45u $ nand2 unit
-XNs2a s2 mqb s2x VSS sg13_hv_nmos w=2u l=0.45u $ series pair
-XNs2b s2x ck VSS VSS sg13_hv_nmos w=2u l=0.45u $ series pair
-XPlqa lq s1 VDD VDD sg13_hv_pmos w=2.5u l=0.45u $ latch nand
-XPlqb lq lqb VDD VDD sg13_hv_pmos w=2.5u l=0.45u $ latch nand
-XNlqa lq s1 lqx VSS sg13_hv_nmos w=2u l=0.45u $ series pair
-XNlqb lqx lqb VSS VSS sg13_hv_nmos w=2u l=0.45u $ series pair
-XPlba lqb s2 VDD VDD sg13_hv_pmos w=2.5u l=0.45u $ latch nand
-XPlbb lqb lq VDD VDD sg13_hv_pmos w=2.5u l=0.45u $ latch nand
-XNlba lqb s2 lbx VSS sg13_hv_nmos w=2u l=0.45u $ series pair
-XNlbb lbx lq VSS VSS sg13_hv_nmos w=2u l=0.45u $ series pair
+XPs1a s1 mq VDD VDD sg13_hv_pmos w=2u l=0.5u
+XPs1b s1 ck VDD VDD sg13_hv_pmos w=2u l=0.5u
+XPs1c s1 restb VDD VDD sg13_hv_pmos w=2u l=0.5u
+XNs1a s1 mq s1x1 VSS sg13_hv_nmos w=3u l=0.6u
+XNs1b s1x1 ck s1x2 VSS sg13_hv_nmos w=3u l=0.6u
+XNs1c s1x2 restb VSS VSS sg13_hv_nmos w=3u l=0.6u
+XPs2a s2 mqb VDD VDD sg13_hv_pmos w=2u l=0.5u
+XPs2b s2 ck VDD VDD sg13_hv_pmos w=2u l=0.5u
+XPs2c s2 VDD VDD VDD sg13_hv_pmos w=2u l=0.5u
+XNs2a s2 mqb s2x1 VSS sg13_hv_nmos w=3u l=0.6u
+XNs2b s2x1 ck s2x2 VSS sg13_hv_nmos w=3u l=0.6u
+XNs2c s2x2 VDD VSS VSS sg13_hv_nmos w=3u l=0.6u
+XPlqa lq s1 VDD VDD sg13_hv_pmos w=2u l=0.5u
+XPlqb lq lqb VDD VDD sg13_hv_pmos w=2u l=0.5u
+XPlqc lq VDD VDD VDD sg13_hv_pmos w=2u l=0.5u
+XNlqa lq s1 lqx1 VSS sg13_hv_nmos w=3u l=0.6u
+XNlqb lqx1 lqb lqx2 VSS sg13_hv_nmos w=3u l=0.6u
+XNlqc lqx2 VDD VSS VSS sg13_hv_nmos w=3u l=0.6u
+XPlba lqb s2 VDD VDD sg13_hv_pmos w=2u l=0.5u
+XPlbb lqb lq VDD VDD sg13_hv_pmos w=2u l=0.5u
+XPlbc lqb restb VDD VDD sg13_hv_pmos w=2u l=0.5u
+XNlba lqb s2 lbx1 VSS sg13_hv_nmos w=3u l=0.6u
+XNlbb lbx1 lq lbx2 VSS sg13_hv_nmos w=3u l=0.6u
+XNlbc lbx2 restb VSS VSS sg13_hv_nmos w=3u l=0.6u
 
 * output inverters
-* each latch node drives one output inverter, so the load outside on Q or QB does not skew the latch
-XPq Q lqb VDD VDD sg13_hv_pmos w=5u l=0.45u $ drives the splitter input and wire
-XNq Q lqb VSS VSS sg13_hv_nmos w=2u l=0.45u $ drives the splitter input and wire
-XPqb QB lq VDD VDD sg13_hv_pmos w=5u l=0.45u $ same as the Q inverter
-XNqb QB lq VSS VSS sg13_hv_nmos w=2u l=0.45u $ same as the Q inverter
+XPq Q lqb VDD VDD sg13_hv_pmos w=4u l=0.5u $ drives the splitter input and wire
+XNq Q lqb VSS VSS sg13_hv_nmos w=2u l=0.6u
+XPqb QB lq VDD VDD sg13_hv_pmos w=4u l=0.5u $ same load as the Q inverter
+XNqb QB lq VSS VSS sg13_hv_nmos w=2u l=0.6u
 
 * wire-load estimates
 CwCLK CLK VSS 5f
 Cwckbar ckbar VSS 3f
 Cwck ck VSS 5f
+Cwrestb restb VSS 5f
 Cwm1 m1 VSS 2f
 Cwm2 m2 VSS 2f
 Cwmq mq VSS 3f

@@ -1,7 +1,10 @@
-.subckt ovem_modulator VDD VSS VEA NBIAS PH1 PH2 REST OUTP OUTN
+.subckt ovem_modulator VDD VSS VEA VREF NBIAS PH1 PH2 REST OUTP OUTN
 
 * source follower
-XNfollow VDD VEA VAMP VSS sg13_hv_nmos w=36u l=0.45u ng=6 $ sets 0.7 V at 1.6 V with the sink and the primary load
+XNfollow VDD VEA VAMP VSS sg13_hv_nmos w=84u l=0.6u ng=14 $ 0.70 V at 1.6 V with the sink and the primary load
+
+* carrier limit, a level from VREF
+Xclamp VDD VSS VAMP VREF VEA NBIAS ovem_clamp
 
 * follower sink, 32 units of 2.5 uA
 XNsink0 VAMP NBIAS VSS VSS sg13_hv_nmos w=4u l=4u $ mirror unit of the bias diode
@@ -42,43 +45,60 @@ XNsink31 VAMP NBIAS VSS VSS sg13_hv_nmos w=4u l=4u
 * follower alone, the primary voltage rings back through zero a few ns after the edge
 XCamp VAMP VSS cap_cmim w=115u l=115u $ 20 pF, keeps the ringing 0.15 V clear of zero
 
-* rest inverter
-XPrest restb REST VDD VDD sg13_hv_pmos w=2.5u l=0.45u $ unit inverter
-XNrest restb REST VSS VSS sg13_hv_nmos w=1u l=0.45u $ unit inverter
-
 * leg gate drivers
-* each driver turns its switch on through a weak pull-up and off through a strong pull-down, which
-* keeps a short dead time between the high and low side of a leg in both phases
-XPhp1 hpx PH2 VDD VDD sg13_hv_pmos w=2u l=0.45u $ series pull-up, slow turn-on
-XPhp2 gatehp REST hpx VDD sg13_hv_pmos w=2u l=0.45u $ series pull-up
-XNhp1 gatehp PH2 VSS VSS sg13_hv_nmos w=3u l=0.45u $ fast turn-off
-XNhp2 gatehp REST VSS VSS sg13_hv_nmos w=2u l=0.45u $ rest pull-down
-XPhn1 hnx PH1 VDD VDD sg13_hv_pmos w=2u l=0.45u $ same as the OUTP high side driver
-XPhn2 gatehn REST hnx VDD sg13_hv_pmos w=2u l=0.45u $ same as the OUTP high side driver
-XNhn1 gatehn PH1 VSS VSS sg13_hv_nmos w=3u l=0.45u $ same as the OUTP high side driver
-XNhn2 gatehn REST VSS VSS sg13_hv_nmos w=2u l=0.45u $ same as the OUTP high side driver
-XPlp1 gatelp PH1 VDD VDD sg13_hv_pmos w=0.5u l=0.45u $ weak pull-up, slow turn-on
-XPlp2 gatelp restb VDD VDD sg13_hv_pmos w=0.5u l=0.45u $ rest pull-up
-XNlp1 gatelp PH1 lpx VSS sg13_hv_nmos w=3u l=0.45u $ series pull-down, fast turn-off
-XNlp2 lpx restb VSS VSS sg13_hv_nmos w=3u l=0.45u $ series pull-down
-XPln1 gateln PH2 VDD VDD sg13_hv_pmos w=0.5u l=0.45u $ same as the OUTP low side driver
-XPln2 gateln restb VDD VDD sg13_hv_pmos w=0.5u l=0.45u $ same as the OUTP low side driver
-XNln1 gateln PH2 lnx VSS sg13_hv_nmos w=3u l=0.45u $ same as the OUTP low side driver
-XNln2 lnx restb VSS VSS sg13_hv_nmos w=3u l=0.45u $ same as the OUTP low side driver
+* each nor2 turns its switch on through two series pmos and off through one nmos, so a switch
+* turns off before the other switch of its leg turns on, in both phases
+XPhpa hpx PH2 VDD VDD sg13_hv_pmos w=4u l=0.5u $ series pull-up, slower turn-on
+XPhpb gatehp REST hpx VDD sg13_hv_pmos w=4u l=0.5u
+XNhpa gatehp PH2 VSS VSS sg13_hv_nmos w=3u l=0.6u $ fast turn-off
+XNhpb gatehp REST VSS VSS sg13_hv_nmos w=3u l=0.6u $ rest pull-down
+XPlpa lpx PH1 VDD VDD sg13_hv_pmos w=4u l=0.5u $ same nor2 in all four drivers
+XPlpb gatelp REST lpx VDD sg13_hv_pmos w=4u l=0.5u
+XNlpa gatelp PH1 VSS VSS sg13_hv_nmos w=3u l=0.6u
+XNlpb gatelp REST VSS VSS sg13_hv_nmos w=3u l=0.6u
+XPhna hnx PH1 VDD VDD sg13_hv_pmos w=4u l=0.5u
+XPhnb gatehn REST hnx VDD sg13_hv_pmos w=4u l=0.5u
+XNhna gatehn PH1 VSS VSS sg13_hv_nmos w=3u l=0.6u
+XNhnb gatehn REST VSS VSS sg13_hv_nmos w=3u l=0.6u
+XPlna lnx PH2 VDD VDD sg13_hv_pmos w=4u l=0.5u
+XPlnb gateln REST lnx VDD sg13_hv_pmos w=4u l=0.5u
+XNlna gateln PH2 VSS VSS sg13_hv_nmos w=3u l=0.6u
+XNlnb gateln REST VSS VSS sg13_hv_nmos w=3u l=0.6u
+
+* high side pmos gates
+XPhpi gatehpb gatehp VDD VDD sg13_hv_pmos w=4u l=0.5u
+XNhpi gatehpb gatehp VSS VSS sg13_hv_nmos w=2u l=0.6u
+XPhni gatehnb gatehn VDD VDD sg13_hv_pmos w=4u l=0.5u
+XNhni gatehnb gatehn VSS VSS sg13_hv_nmos w=2u l=0.6u
 
 * legs
-XNhighp VAMP gatehp OUTP VSS sg13_hv_nmos w=30u l=0.45u ng=6 $ about 50 ohm at 1.8 V of gate drive
-XNlowp OUTP gatelp VSS VSS sg13_hv_nmos w=16u l=0.45u ng=4 $ about 60 ohm with the full rail on the gate
-XNhighn VAMP gatehn OUTN VSS sg13_hv_nmos w=30u l=0.45u ng=6 $ same as the OUTP high side
-XNlown OUTN gateln VSS VSS sg13_hv_nmos w=16u l=0.45u ng=4 $ same as the OUTP low side
+* the pmos half of each high side carries the ringing current back into VAMP. Near a 1.55 V
+* carrier the nmos half has too little gate drive to do it, and the released output rang above
+* the rail at ss_cold.
+XNhighp VAMP gatehp OUTP VSS sg13_hv_nmos w=40u l=0.6u ng=8 $ with the pmos, about 85 ohm at 1.2 V and 115 ohm at 1.55 V
+XPhighp VAMP gatehpb OUTP VDD sg13_hv_pmos w=24u l=0.5u ng=4 $ conducts above about 1 V
+XNlowp OUTP gatelp VSS VSS sg13_hv_nmos w=22u l=0.6u ng=4 $ about 85 ohm with the full rail on the gate
+XNhighn VAMP gatehn OUTN VSS sg13_hv_nmos w=40u l=0.6u ng=8 $ same as the OUTP high side
+XPhighn VAMP gatehnb OUTN VDD sg13_hv_pmos w=24u l=0.5u ng=4
+XNlown OUTN gateln VSS VSS sg13_hv_nmos w=22u l=0.6u ng=4 $ same as the OUTP low side
+
+* rest discharge paths
+* about 1.5 kOhm a side, so the magnetizing current decays in about 0.3 us with every switch off
+XRrestp OUTP restp VSS rppd w=2u l=7.5u
+XNrestp restp REST VSS VSS sg13_hv_nmos w=4u l=0.6u $ switch at the ground end for full gate drive
+XRrestn OUTN restn VSS rppd w=2u l=7.5u
+XNrestn restn REST VSS VSS sg13_hv_nmos w=4u l=0.6u
 
 * wire-load estimates
 CwVAMP VAMP VSS 30f
-Cwrestb restb VSS 3f
 Cwgatehp gatehp VSS 5f
 Cwgatehn gatehn VSS 5f
 Cwgatelp gatelp VSS 5f
 Cwgateln gateln VSS 5f
+Cwgatehpb gatehpb VSS 5f
+Cwgatehnb gatehnb VSS 5f
 CwOUTP OUTP VSS 20f
 CwOUTN OUTN VSS 20f
+Cwrestp restp VSS 2f
+Cwrestn restn VSS 2f
 .ends ovem_modulator

@@ -31,7 +31,7 @@ class Level:
     stop: float
 
 
-def staircase(rails):
+def staircase(rails, dwell=DWELL):
     """Rail programme: the first level held longest for start-up, each level measured over its last MEASURE seconds."""
     points = [(0.0, rails[0])]
     levels = []
@@ -40,7 +40,7 @@ def staircase(rails):
     for rail in rails[1:]:
         points.append((time, points[-1][1]))
         points.append((time + EDGE, rail))
-        time += DWELL
+        time += dwell
         levels.append(Level(rail, time - MEASURE, time))
     points.append((time, rails[-1]))
     return points, levels
@@ -71,7 +71,6 @@ def circuit_text(header, netlist, programme, code, temperature=None, pin_cap=50e
     return f"""ovem whole circuit on the bench transformer
 {header_text}
 .include {netlist}
-.include {ROOT}/cells/ovem_core.sp
 .include {ROOT}/cells/ovem.sp
 .include {ROOT}/benches/transformer.sp
 
@@ -98,8 +97,8 @@ Xtransformer outp outn secp secn bench_transformer
 """
 
 
-def deck(header, netlist, rails, code, temperature=None):
-    points, levels = staircase(rails)
+def deck(header, netlist, rails, code, temperature=None, dwell=DWELL):
+    points, levels = staircase(rails, dwell)
     stop = levels[-1].stop
     text = circuit_text(header, netlist, points, code, temperature) + f"""
 .control
@@ -174,11 +173,11 @@ def level_peaks(table, levels):
     return rails, peaks
 
 
-def find_crossing(folder, name, rails, code, temperature=None):
+def find_crossing(folder, name, rails, code, temperature=None, dwell=DWELL):
     """One whole-circuit run over the rail levels; the crossing of the set-point peak and the data behind it."""
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    text, levels = deck(header, netlist, rails, code, temperature)
+    text, levels = deck(header, netlist, rails, code, temperature, dwell)
     table = run(folder, name, text)[0]
     measured_rails, peaks = level_peaks(table, levels)
     crossing = measure.crossing_rail(measured_rails, peaks, TARGET_PEAK)
