@@ -14,7 +14,7 @@ XM4 x d1 VSS VSS sg13_hv_nmos w=4u l=4u $ long mirror for offset
 
 * output stage
 XM6 OUT x VSS VSS sg13_hv_nmos w=20u l=4u $ five mirror units at 25 uA, no systematic offset
-XM7 OUT pbias VDD VDD sg13_hv_pmos w=40u l=2u $ 25 uA, swings to 0.3 v below vdd
+XM7 OUT pbias VDD VDD sg13_hv_pmos w=40u l=2u $ 25 uA, pulls OUT to the rail when XM6 is off
 
 * compensation
 XRZ x z VSS rppd w=0.5u l=40u $ 21 kohm puts the zero in the left half plane
