@@ -2,13 +2,14 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+EXTRACTED_SOURCE := the extracted ovem_core with the other cells as schematics
 CROSSING_CORNERS := ss_hot ff_cold ff_hot_low ss_bcs ff_wcs
 CROSSING_BENCHES := railsweep startup refbuf_loop loop_gain carrier
 CROSSING_LOGS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)__$(bench).log))
 AT_startup := --at ramp=1e-5
 AT_refbuf_loop := --at cpin=5e-11
 
-.PHONY: run test generated unit signoff pending gds rules layout-plot crossings mismatch300 trim-mismatch FORCE
+.PHONY: run test generated unit signoff pending gds extracted rules layout-plot crossings mismatch300 trim-mismatch dwell FORCE
 
 run:
 	signoff sim signoff/ovem.toml carrier --corner tt
@@ -18,7 +19,7 @@ test: generated unit rules signoff pending
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: gds
+signoff: extracted
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:
@@ -33,6 +34,11 @@ generated:
 gds:
 	$(KLAYOUT_PYTHON) layout/ovem_core.py
 
+# signoff's extraction with selft=0 restored on the npn13G2, the netlist that signoff simulates
+extracted: gds
+	signoff extract layout/magic.toml ovem_core --to build/magic
+	$(PYTHON) layout/extracted.py build/magic/ovem_core.spice build/extracted/ovem_core_selft0.spice
+
 rules: gds
 	$(KLAYOUT_PYTHON) layout/rules.py build/gds/ovem_core.gds ovem_core
 
@@ -41,7 +47,7 @@ layout-plot: gds
 
 # records outside CI; a run that fails is recorded as it stands
 crossings: $(CROSSING_LOGS)
-	$(PYTHON) benches/record.py crossings --title "Blocks at the crossings of the ranges" \
+	$(PYTHON) benches/record.py crossings --title "Blocks at the crossings of the ranges" --source "$(EXTRACTED_SOURCE)" \
 		--command "make crossings" --output doc/crossings.rst $^
 
 build/crossings/%.log: FORCE
@@ -51,11 +57,17 @@ build/crossings/%.log: FORCE
 
 mismatch300:
 	signoff sim signoff/ovem.toml mismatch --corner tt --samples 300 --out build/mismatch300 > build/mismatch300.log 2>&1
-	$(PYTHON) benches/record.py samples --title "Reference spread over 300 samples" \
+	$(PYTHON) benches/record.py samples --title "Reference spread over 300 samples" --source "$(EXTRACTED_SOURCE)" \
 		--command "make mismatch300" --output doc/mismatch300.rst build/mismatch300/spec/mismatch vref_v rgood_frac
 
 trim-mismatch:
 	signoff sim signoff/ovem.toml trim_mismatch --corner tt --samples 20 --out build/trim_mismatch > build/trim_mismatch.log 2>&1
-	$(PYTHON) benches/record.py samples --listing --title "Set point after the 27 C trim under mismatch" \
+	$(PYTHON) benches/record.py samples --listing --title "Set point after the 27 C trim under mismatch" --source "$(EXTRACTED_SOURCE)" \
 		--command "make trim-mismatch" --output doc/trim_mismatch.rst build/trim_mismatch/spec/trim_mismatch \
 		code error_27c_pct error_cold_pct error_hot_pct
+
+dwell:
+	@mkdir -p build
+	signoff sim signoff/ovem.toml dwell --corner tt --out build/dwell > build/dwell.log 2>&1
+	$(PYTHON) benches/record.py figures --title "Carrier bench dwell" --command "make dwell" \
+		--source "$(EXTRACTED_SOURCE)" --output doc/dwell.rst dwell build/dwell.log

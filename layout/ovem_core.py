@@ -32,6 +32,8 @@ RESISTOR_LEG = 110.0
 ROW_GAP = 1.0
 RING_MARGIN = 1.5
 SECTION_GAP = 3.0
+QUIET_GAP = 3.0
+DIGITAL = {"RGOOD"} | {"Xrefgood/" + net for net in ("OA", "OB", "OC", "OAB", "OBB", "OCB", "QC", "YB", "SB", "SY")}
 
 LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
@@ -474,11 +476,17 @@ def route(drawing, rows, npn, ports):
         for net in upper + lower:
             where.setdefault(net, set()).add("array")
     where.setdefault(ground, set()).add("array")
+    # the reference-good logic switches the full rail in a few ns: its buses run last, QUIET_GAP clear
+    # of the analog buses
     buses = [net for net in ports if net in where] + sorted(
         net for net, places in where.items() if len(places) > 1 and net not in ports)
+    analog = [net for net in buses if net not in DIGITAL]
+    digital = [net for net in buses if net in DIGITAL]
     origin_x = 1.5
-    bus_x = {net: origin_x + 0.5 + index * BUS_PITCH for index, net in enumerate(buses)}
-    bus_points = {net: [] for net in buses}
+    bus_x = {net: origin_x + 0.5 + index * BUS_PITCH for index, net in enumerate(analog)}
+    for index, net in enumerate(digital):
+        bus_x[net] = origin_x + 0.5 + (len(analog) - 1 + index) * BUS_PITCH + QUIET_GAP
+    bus_points = {net: [] for net in bus_x}
 
     def channel(pins):
         nets = {}

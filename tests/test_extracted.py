@@ -1,0 +1,78 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "layout"))
+import extracted  # noqa: E402
+
+CASE = ROOT / "tests/cases/extracted_npn.spice"
+
+
+def test_selft_on_every_npn_and_the_shorted_dummy_dropped():
+    text, count = extracted.restore(CASE.read_text())
+    lines = text.splitlines()
+    assert count == 2
+    assert lines[2] == "X0 E1 E1 VSS VSS npn13g2 nx=1 selft=0"
+    assert lines[3] == "X1 E2 E2 VSS VSS npn13g2 nx=1 selft=0"
+    assert lines[4] == "X2 E2 VDD VSS rppd l=10u w=0.5u b=0"
+    assert not any(line.startswith("X3 ") for line in lines)
+    assert len(lines) == len(CASE.read_text().splitlines()) - 1
+
+
+def test_selft_zero_kept_and_other_value_refused():
+    text, count = extracted.restore("X0 a a 0 0 npn13g2 nx=1 selft=0\n")
+    assert (text, count) == ("X0 a a 0 0 npn13g2 nx=1 selft=0\n", 1)
+    with pytest.raises(extracted.NetlistError):
+        extracted.restore("X0 a a 0 0 npn13g2 nx=1 selft=1\n")
+
+
+def test_no_npn_and_continued_line_fail():
+    with pytest.raises(extracted.NetlistError):
+        extracted.restore("X2 a b 0 rppd l=10u w=0.5u b=0\n")
+    with pytest.raises(extracted.NetlistError):
+        extracted.restore("X3 VSS VSS VSS VSS npn13g2 nx=1\n")
+    with pytest.raises(extracted.NetlistError):
+        extracted.restore("X0 a a 0 0 npn13g2\n+ nx=1\n")
+
+
+def test_missing_source_fails(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "layout/extracted.py"), str(tmp_path / "none.spice"),
+                           str(tmp_path / "out.spice")], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert not (tmp_path / "out.spice").exists()
+
+
+LUMPED = """.subckt pair VDD VSS a b
+C1 a VSS 2e-15
+C2 a b 5e-16
+C3 b a 3e-15
+C4 VSS b 1e-16
+X0 a a VSS VSS npn13g2 nx=1
+.ends pair
+"""
+
+
+def test_small_couplings_move_to_ground_and_nets_keep_their_totals():
+    lines = extracted.lump(LUMPED).splitlines()
+    assert "C3 b a 3e-15" in lines
+    assert "Cg0 a VSS 2.5e-15" in lines
+    assert "Cg1 b VSS 6e-16" in lines
+    assert not any(line.startswith(("C1 ", "C2 ", "C4 ")) for line in lines)
+    assert lines[-1] == ".ends pair"
+
+
+def test_a_coupling_just_over_the_floor_stays():
+    lines = extracted.lump(".subckt p VSS a b\nC1 a b 1.01e-15\n.ends p\n").splitlines()
+    assert lines == [".subckt p VSS a b", "C1 a b 1.01e-15", ".ends p"]
+
+
+def test_unread_or_stray_capacitors_fail():
+    with pytest.raises(extracted.NetlistError):
+        extracted.lump(".subckt p VSS a\nC1 a VSS 2f\n.ends p\n")
+    with pytest.raises(extracted.NetlistError):
+        extracted.lump("C1 a VSS 2e-15\n")
+    with pytest.raises(extracted.NetlistError):
+        extracted.lump(".subckt p VSS a b\nC1 a b -1e-15\n.ends p\n")
