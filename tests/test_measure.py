@@ -141,6 +141,13 @@ def test_staircase_levels():
     assert [level.rail for level in levels] == [3.2, 3.3, 3.4]
     assert levels[0].stop == pytest.approx(circuit.FIRST_DWELL)
     assert levels[-1].stop == pytest.approx(circuit.FIRST_DWELL + 2 * circuit.DWELL)
+
+
+def test_staircase_longer_dwell():
+    points, levels = circuit.staircase([3.2, 3.3, 3.4], dwell=2 * circuit.DWELL)
+    assert levels[1].stop == pytest.approx(circuit.FIRST_DWELL + 2 * circuit.DWELL)
+    assert levels[2].stop == pytest.approx(circuit.FIRST_DWELL + 4 * circuit.DWELL)
+    assert levels[2].stop - levels[2].start == pytest.approx(circuit.MEASURE)
     assert all(level.stop - level.start == pytest.approx(circuit.MEASURE) for level in levels)
     assert points[-1] == (levels[-1].stop, 3.4)
 

@@ -50,3 +50,22 @@ def test_row_verdicts():
         ("rgood_high_rail", "missed on the schematic", "3.1 V (at most 3) at ss_hot")]
     with pytest.raises(records.RecordError):
         records.row_verdicts("railsweep ss_hot: good_error_pct=0.12\n")
+
+
+def test_run_figures_by_corner():
+    text = ("dwell tt: crossing_v=3.2996, crossing_double_v=3.3001, crossing_shift_pct=0.0152\n"
+            "dwell ss_cold: crossing_v=3.31, crossing_shift_pct=-0.01\n"
+            "carrier tt: peak_v=0.7\n"
+            "Not a sign-off. Extracted netlists\n")
+    assert records.run_figures(text, "dwell") == {
+        "tt": {"crossing_v": 3.2996, "crossing_double_v": 3.3001, "crossing_shift_pct": 0.0152},
+        "ss_cold": {"crossing_v": 3.31, "crossing_shift_pct": -0.01}}
+
+
+def test_run_figures_missing_or_garbled_fail():
+    with pytest.raises(records.RecordError):
+        records.run_figures("carrier tt: peak_v=0.7\n", "dwell")
+    with pytest.raises(records.RecordError):
+        records.run_figures("dwell tt: crossing_v=three\n", "dwell")
+    with pytest.raises(records.RecordError):
+        records.run_figures("dwell tt: the command of bench dwell exited with 1\n", "dwell")

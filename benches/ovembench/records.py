@@ -5,6 +5,7 @@ from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 ROW = re.compile(r"^row (\S+), ([^:]+): (.*)$")
+RUN = re.compile(r"^(\S+) (\S+): (.*)$")
 
 
 class RecordError(ValueError):
@@ -54,3 +55,25 @@ def row_verdicts(text):
     if not verdicts:
         raise RecordError("the log holds no row verdict")
     return verdicts
+
+
+def run_figures(text, bench):
+    """{corner: {figure: value}} from the lines that signoff sim printed for bench."""
+    runs = {}
+    for line in text.splitlines():
+        match = RUN.match(line)
+        if not match or match.group(1) != bench:
+            continue
+        figures = {}
+        for item in match.group(3).split(", "):
+            name, equals, value = item.partition("=")
+            try:
+                figures[name] = float(value)
+            except ValueError as error:
+                raise RecordError(f"{bench} {match.group(2)}: '{item}' is not a figure") from error
+            if not equals:
+                raise RecordError(f"{bench} {match.group(2)}: '{item}' is not a figure")
+        runs[match.group(2)] = figures
+    if not runs:
+        raise RecordError(f"the log holds no figures of {bench}")
+    return runs

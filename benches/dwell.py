@@ -1,0 +1,29 @@
+"""Dwell check, outside CI: the carrier bench's search run at its own dwell and at twice it; the crossing
+moves by crossing_shift_pct."""
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from ovembench import circuit
+
+SEARCH_PCT = [-2, 0, 2]
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    started = circuit.cpu_seconds()
+    rails = circuit.rails(circuit.SET_POINT, SEARCH_PCT)
+    with ThreadPoolExecutor(2) as pool:
+        own = pool.submit(circuit.find_crossing, folder, "dwell_own", rails, 16)
+        double = pool.submit(circuit.find_crossing, folder, "dwell_double", rails, 16, None, 2 * circuit.DWELL)
+        crossing, longer = own.result()[0], double.result()[0]
+    print(f"crossing_v = {crossing:.6g}")
+    print(f"crossing_double_v = {longer:.6g}")
+    print(f"crossing_shift_pct = {100 * (longer / crossing - 1):.4g}")
+    print(f"cpu_s = {circuit.cpu_seconds() - started:.4g}")
+
+
+if __name__ == "__main__":
+    main()
