@@ -82,6 +82,96 @@ from the schematic unless they say otherwise.
      - medium
      - The carrier bench also reads the peak at plus and minus 2% of the set point around the crossing it finds.
      - carrier (carrier_high and carrier_low rows, 1.2 V and 0.2 V within 0.15 V) at every corner
+   * - DR10
+     - The legs are live while the reference starts: on a 10 us ramp with CLK running and 50 pF on the pin,
+       VREFI overshoots by 14 to 18% and OUTP and OUTN peak at 4.2 V.
+     - high
+     - ovem_refgood holds REST through ovem_clockwatch until VREFI has stayed near VBG for about 7 us; the
+       buffer has a slew floor and settles without wind-up.
+     - startcarrier at every corner, pin at 0 and 50 pF (start_at_rest, rgood_once, vrefi_overshoot,
+       start_over_rail, start_settled)
+   * - DR11
+     - Nothing limits the carrier on a high rail: at 3.6 V VAMP reaches 2.36 to 2.58 V and the legs ring to 4.3
+       to 5.1 V.
+     - high
+     - ovem_clamp senses seven eighths of VAMP against VREF and sinks VEA; a dead zone keeps it out of the loop
+       below about 0.9 V.
+     - highrail at every corner (high_rail_peak, high_rail_nodes); carrier_high and the function rows
+   * - DR12
+     - 87 MOS below the kit's rated length; at 3.6 V and ff_hot 84 of 173 exceed 3.3 V gate-source.
+     - high
+     - Every sg13_hv_nmos at L 0.6 um or more, every sg13_hv_pmos at 0.5 um or more. A device across the rail
+       sees 3.6 V at the top of the range, against the kit's 3.3 V. Edges still take logic nodes and the legs
+       past the rail; see the pending rows.
+     - startcarrier and highrail print the largest gate and drain-source voltage (stress rows, pending)
+   * - DR13
+     - The supply-current figure counted the current returned into VAMP as delivered.
+     - medium
+     - Rail current less the net high-side current from VAMP into the primary, over whole periods.
+     - carrier (supply_current); tests/test_measure.py with current flowing back after each edge
+   * - DR14
+     - The divider starts metastable, with both latch nodes at 1.35 V and 1.27 mA through it.
+     - medium
+     - REST holds the divider's master set and Q low; it is released while CLK is low.
+     - every whole-circuit bench starts at rest; the array wire loads are gone with the drawing
+   * - DR15
+     - The inner nodes of the three series start-up pull-downs float and reach 10.2 V on the ramp.
+     - medium
+     - One 200 um pull-down with no inner node.
+     - startup and core_startup at every corner
+   * - DR16
+     - The edge overshoot and VAMP's swing were hidden by the plateau measure.
+     - low
+     - The carrier bench prints both at the set point.
+     - carrier (edge_overshoot, vamp_swing) at every corner
+   * - DR17
+     - Benches printed figures that no row judged; startup accepted any final value; the clock amplitude was
+       fixed; the dwell was not shown to settle.
+     - medium
+     - Stops high and low in both phases; late_clock_running; startup_final (1.0 to 1.07 V); the clock from the
+       rail in every whole-circuit deck; a dwell check outside CI.
+     - clockstop, latestart, startup; ``make dwell`` (doc/dwell.rst)
+   * - DR18
+     - A resistive load under about 150 kOhm on the pin drags VREFI.
+     - medium
+     - The pin is stated for at least 1 MOhm and at most 50 pF.
+     - every whole-circuit run has 1 MOhm and 50 pF on the pin, regulation included
+   * - DR19
+     - Comments on XRN, XCBG and XM7 disagreed with the netlists.
+     - low
+     - Comments corrected.
+     - reading of cells/ovem_bandgap.sp and cells/ovem_ea.sp
+   * - DR20
+     - A 2 us clock gap at plus 2% drove OUTN to 1.10 x VDD at tt, because REST stored the magnetizing current.
+     - high
+     - 1.5 kOhm rest paths, a 0.41 us idle timeout, release after five edges on a falling clock.
+     - clockstop at every corner, stops of 1.1 to 10.1 us high and low, both phases, plus 2% and full scale
+   * - DR21
+     - RGOOD released early and chattered while the buffer slewed.
+     - high
+     - Window on VREFI with a qualification timer and a Schmitt output; REST also waits for the rail comparison
+       and the headroom flag.
+     - startcarrier, rgood_once at 0 and 50 pF
+   * - DR22
+     - On a slow ramp VREFI tracks VBG, so a window alone passes far below 3.0 V.
+     - high
+     - A rail comparison against VBG (about 2.84 V) and a headroom flag.
+     - railsweep at every corner (rgood_low_rail, rgood_high_rail)
+   * - DR23
+     - A fixed VEA level moves by 0.165 V over temperature, more than the clamp's band.
+     - medium
+     - The clamp senses VAMP and takes its level from VREF.
+     - highrail at every corner
+   * - DR24
+     - Three sequential 50 us regulation runs would take 27 to 40 minutes a corner.
+     - medium
+     - Each whole-circuit run is held near 25 us simulated.
+     - CPU times below
+   * - DR25
+     - A window under about 13 mV leaves some samples with REST held for good.
+     - medium
+     - 2:1 PMOS window pairs, about 25 mV a side, six sigma of their own offset.
+     - mismatch (rgood_mismatch, 30 samples); ``make mismatch300``
 
 Run time
 --------
