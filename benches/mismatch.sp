@@ -23,11 +23,16 @@ Xmodulator vdd 0 vea vref nbias ph1 ph2 rest outp outn ovem_modulator
 ROUTP outp 0 1meg
 ROUTN outn 0 1meg
 
+* RGOOD is read after 10 us from the operating point: the timer node has no DC path to ground once
+* every clear is off, and in 2 of 30 samples the operating point left it at 2 V with RGOOD low, a
+* state that the transient leaves within 0.5 us
 .control
 op
 let vref = v(vref)
-let rgood = v(rgood)/v(vdd)
 echo vref_v = $&vref
+tran 20n 10u 0 100n
+let last = length(time) - 1
+let rgood = v(rgood)[last]/v(vdd)[last]
 echo rgood_frac = $&rgood
 .endc
 .end

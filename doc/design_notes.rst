@@ -82,8 +82,10 @@ Timestep too small at clock edges
 Cold start at the first clock edge
    At ss_cold the carrier run still stopped at the first CLK edge, named at the first npn13G2 of the 1x side. The
    array nets E1, E2 and E8 carried 30, 60 and 10 fF of estimated wiring, too little for nets that join 24 and
-   192 units across a common-centroid array. With 100, 300 and 50 fF, the estimate for that routing, the run goes
-   through.
+   192 units across a common-centroid array. With 100, 300 and 50 fF, the estimate for that routing, the run went
+   through. The divider then started metastable, with both latch nodes at 1.35 V; REST now clears it. The
+   estimates went with the drawing: the extracted array nets carry 376, 678 and 546 fF (``make extracted``), and
+   the schematic core, now with no wire loads at all, starts at ss_cold (highrail, ``--schematic``).
 
 Crossing below the set point
    The first divider put the 0.7 V crossing at 3.281 V (carrier, tt, code 16), 0.57% low, because VREF settled
@@ -100,3 +102,43 @@ No carrier to measure at the lowest level
    centred the crossing, the carrier at 3% below sat under 50 mV, the measurement found no half-periods there and
    the bench failed. The bench now finds the crossing in a run at 2% below, at and 2% above 3.3 V, then steps the
    rail by 1% around that crossing in a second run.
+
+Clamp in the amplifier's loop
+   With the clamp added, the amplifier's loop gain at DC fell from 63.6 to 36.9 dB (loop_gain, tt, extracted
+   core). Its degenerated pair never switches fully, and 0.5 V below balance it still passed 0.4 uA, which the
+   ten-unit sink mirrored into VEA with about 27 uS of transconductance. A 1.25 uA sink on the mirror's diode
+   now takes the pair's output first, so DR sits at ground below about 0.9 V on VAMP; the degeneration was
+   halved and the sense tap moved to seven eighths to keep the hold level near 1.3 V, and CVEA grew from 10 to
+   15 pF for the higher gain. The DC gain is 63.6 dB again.
+
+VREFI kicked at the release
+   On the extracted core VREFI jumped 90 mV when RGOOD rose and rang for 100 ns, so vrefi_overshoot read 10.4%
+   (startcarrier, tt). RGOOD's Metal4 bus ran beside VREFI's for the height of the core, with 38 fF between them.
+   With the reference-good logic's buses moved 3 um clear of the others the kick was still 3.3%: NBIAS ran beside
+   VEA, 31 fF apart, so the step on VEA at the release moved every bias current of the core. The buses now form
+   three groups 3 um apart, the reference's with NBIAS, the amplifier's and the rest, and the logic's; NBIAS's
+   largest coupling to a moving net is under 7 fF (``make extracted``).
+
+RGOOD low in the spread bench
+   In 2 of 30 samples the operating point left the timer node at 2 V with RGOOD low (mismatch, tt, extracted
+   core). With every clear off the node has no DC path but its charging source, and the solver stopped short of
+   the rail; a transient from that point lifts RGOOD within 0.5 us. The bench now reads RGOOD 10 us after the
+   operating point.
+
+Extracted core too slow to simulate
+   A whole-circuit run on the extracted core took 3.2 times the CPU time of the schematic core (a 5 us start-up
+   trial at tt), and with selft=0 restored its operating point at 3.6 V did not converge. Most of the cost was in
+   the 1,600 couplings under 0.1 fF. layout/extracted.py restores selft=0, leaves out the shorted dummies and
+   moves couplings under 1 fF to ground, keeping each net's total; the trial then took 44 s against the
+   schematic core's 35 s, and the operating point converged.
+
+High-side PMOS
+   Near a 1.55 V carrier the NMOS high side has too little gate drive to return the ringing current into VAMP,
+   and the released output rang above the rail at ss_cold. Each high side has a PMOS beside its NMOS, driven from
+   an inverter on the NMOS gate.
+
+Device voltages past the rail
+   The stress rows stay unmet. At 2 ns edges the logic nodes overshoot the rail by 0.1 to 0.3 V through the next
+   stage's gate-drain capacitance, and OUTP and OUTN ring about 0.3 V below ground in the dead time. 20 fF and
+   60 fF on each divider node (divider and splitter trial deck, tt, 3.6 V) cut the highest node from 3.92 V to
+   3.80 V and 3.78 V only.

@@ -4,11 +4,11 @@ moved to ground.
 
 Magic's netlist carries the npn13G2's geometry but not the instance parameter selft, so the kit's default
 would turn self-heating on in the extracted core only. A dummy npn13G2 with its four terminals on one net
-carries no current, and LVS drops it too; the 106 of the array ring cost a tenth of the CPU time. About 1,600 of its 2,900 capacitors are couplings under
-0.1 fF. Each coupling under 1 fF moves to ground at both of its nets, and each net's grounded capacitance is
-summed into one capacitor, so every net keeps its total. On a 5 us start-up run of the whole circuit at tt
-this took the CPU time from 112 s to 61 s (the schematic core takes 35 s), and it let the operating point of
-the whole circuit at 3.6 V converge, which failed with selft=0 and every capacitor kept.
+carries no current, and LVS drops it too. About 1,600 of the 2,900 capacitors are couplings under 0.1 fF.
+Each coupling under 1 fF moves to ground at both of its nets, and each net's grounded capacitance is summed
+into one capacitor, so every net keeps its total. On a 5 us start-up trial of the whole circuit at tt this
+took the CPU time from 112 s to 44 s (the schematic core takes 35 s), and it let the operating point of the
+whole circuit at 3.6 V converge, which failed with selft=0 and every capacitor kept.
 
 usage: extracted.py SOURCE OUTPUT
 """

@@ -33,6 +33,7 @@ ROW_GAP = 1.0
 RING_MARGIN = 1.5
 SECTION_GAP = 3.0
 QUIET_GAP = 3.0
+REFERENCE = {"VBG", "VREFI", "VREF", "NBIAS"}
 DIGITAL = {"RGOOD"} | {"Xrefgood/" + net for net in ("OA", "OB", "OC", "OAB", "OBB", "OCB", "QC", "YB", "SB", "SY")}
 
 LAYERS = {
@@ -476,16 +477,23 @@ def route(drawing, rows, npn, ports):
         for net in upper + lower:
             where.setdefault(net, set()).add("array")
     where.setdefault(ground, set()).add("array")
-    # the reference-good logic switches the full rail in a few ns: its buses run last, QUIET_GAP clear
-    # of the analog buses
+    # Three groups of buses, QUIET_GAP apart: the reference's nets and NBIAS, then the amplifier's and the rest,
+    # then the reference-good logic, which switches the full rail in a few ns. The trim pins, which
+    # never move, and VSS start the middle group, beside the reference.
     buses = [net for net in ports if net in where] + sorted(
         net for net, places in where.items() if len(places) > 1 and net not in ports)
-    analog = [net for net in buses if net not in DIGITAL]
+    reference = [net for net in buses if net in REFERENCE or net.startswith(("Xbandgap/", "Xbuffer/"))]
     digital = [net for net in buses if net in DIGITAL]
+    middle = [net for net in buses if net not in reference and net not in digital]
+    middle.sort(key=lambda net: (not net.startswith("TRIM"), net != "VSS"))
     origin_x = 1.5
-    bus_x = {net: origin_x + 0.5 + index * BUS_PITCH for index, net in enumerate(analog)}
-    for index, net in enumerate(digital):
-        bus_x[net] = origin_x + 0.5 + (len(analog) - 1 + index) * BUS_PITCH + QUIET_GAP
+    bus_x = {}
+    x = origin_x + 0.5
+    for group in (reference, middle, digital):
+        for net in group:
+            bus_x[net] = x
+            x += BUS_PITCH
+        x += QUIET_GAP
     bus_points = {net: [] for net in bus_x}
 
     def channel(pins):
