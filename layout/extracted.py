@@ -83,6 +83,7 @@ def main(argv):
     source, output = Path(argv[1]), Path(argv[2])
     text = source.read_text()
     restored, count = restore(text)
+    output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(f"* written by layout/extracted.py from {source.name}: selft=0 on its {count} npn13G2,"
                       " couplings under 1 fF to ground\n" + lump(restored))
     print(f"{output}: selft=0 on {count} npn13G2")

@@ -76,3 +76,11 @@ def test_unread_or_stray_capacitors_fail():
         extracted.lump("C1 a VSS 2e-15\n")
     with pytest.raises(extracted.NetlistError):
         extracted.lump(".subckt p VSS a b\nC1 a b -1e-15\n.ends p\n")
+
+
+def test_output_folder_is_made(tmp_path):
+    output = tmp_path / "new" / "core.spice"
+    done = subprocess.run([sys.executable, str(ROOT / "layout/extracted.py"), str(CASE), str(output)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "selft=0 on its 2 npn13G2" in output.read_text().splitlines()[0]
