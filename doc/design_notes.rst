@@ -142,3 +142,33 @@ Device voltages past the rail
    stage's gate-drain capacitance, and OUTP and OUTN ring about 0.3 V below ground in the dead time. 20 fF and
    60 fF on each divider node (divider and splitter trial deck, tt, 3.6 V) cut the highest node from 3.92 V to
    3.80 V and 3.78 V only.
+
+Reference high during the ramp (open)
+   On the extracted core VBG runs 1.2 to 1.8% above its final value while the rail ramps at 0.33 V/us, against
+   0.54% with the schematic core, and VREFI overshoots by 3.5% with 50 pF on the pin (core start-up trial at tt,
+   10 us ramp). Part of it is the mirror gate PG: the drawing gives it about 200 fF to nets that do not follow
+   the rail, so it lags the ramp and the mirror's currents rise. 2 pF more from PG to VDD took the trial's VBG
+   error to 1.78%, and 0.4 pF more to ground raised it to 3.44%. The rest is not found yet, and the
+   vrefi_overshoot row stays unmet.
+
+Operating point of the whole circuit at the corners (open)
+   On the extracted core three whole-circuit runs of ``make test`` stopped or went wrong at their operating
+   point: regulation at ss_cold and clockstop at ff_hot (phase 0, full scale) failed outright, and the carrier
+   bench's second run at ss_cold fell back on ngspice's transient operating point and ran no carrier in its
+   first level. gmin and source stepping fail in all three. The fallback freezes the reference-good timer part of
+   the way up, since that node has no DC path once every clear is off: a trial of the ss_cold regulation deck
+   ended it at 1.9 V with RGOOD low. A nodeset of RGOOD high and REST low let the carrier trial converge but not
+   the regulation trial. Not mended yet; the rows are in ``signoff/pending``.
+
+PTAT fault lost with the drawing
+   Once the rows simulated the extracted core, the planted fault that draws the PTAT resistor in rhigh changed
+   only the schematic, and signoff refused the old extraction as not this cell's (``make test``). The fault now
+   rebuilds the drawing and its extraction, and the layout script drew every resistor with the rppd PCell
+   whatever its model; it takes the PCell from the model now. drift then reads 1197 ppm/C on the patched copy
+   (tt).
+
+Trim under mismatch at 125 C (open)
+   In ``make trim-mismatch`` (20 samples, extracted core, core-level DC run) every sample lands within 0.15% at
+   27 C and 0.25% at -40 C, but samples 6 and 12 read -5.67% and -2.40% at 125 C. The regulation bench at
+   ff_hot, without mismatch, reads -0.216%. The cause is not found yet; the DC sweep's crossing at 125 C has not
+   been checked against a transient run of those samples.

@@ -176,9 +176,10 @@ from the schematic unless they say otherwise.
 Run time
 --------
 
-CPU time of the command benches in one ``signoff run signoff/ovem.toml`` on an 8-core machine, each ngspice run on
-one thread. The carrier bench makes two whole-circuit runs (17 us and 28 us simulated), the regulation bench three
-(17 us, 22.5 us and 22.5 us).
+CPU time of the command benches in one ``make test`` on a clean clone with the extracted core (8 cores, each
+ngspice run on one thread), as the benches print it. The carrier bench makes two whole-circuit runs (17 us and
+28 us simulated), the regulation bench three (17 us, 22.5 us and 22.5 us). At ss_cold both stopped on an
+operating point that did not converge (see ``signoff/pending``), so they have no figure there.
 
 .. list-table::
    :header-rows: 1
@@ -188,15 +189,15 @@ one thread. The carrier bench makes two whole-circuit runs (17 us and 28 us simu
      - ss_cold
      - ff_hot
    * - carrier
-     - 579 s
-     - 778 s
-     - 535 s
+     - 1434 s
+     - stopped
+     - 1194 s
    * - regulation
-     - 770 s
-     - 861 s
-     - 750 s
+     - 2123 s
+     - stopped
+     - 1865 s
 
-A whole-circuit run costs 11 to 16 s of CPU for each simulated microsecond, so one transient takes 200 to 330 s,
-against the plan's 90 s. The reltol of 1e-4 that the clock edges need (see the design notes) accounts for about
-half of it, and the 232 npn13G2 instances of the bandgap for most of the rest. The spec check of the whole run took
-1012 s of wall time, inside the 30 minutes that CI aims at.
+On the extracted core a whole-circuit run costs about 30 s of CPU for each simulated microsecond, against 11 to
+16 s on the schematic core; ``layout/extracted.py`` took it down from about 80 s. The regulation bench's three
+runs are sequential, so one corner takes about 35 minutes of wall time and sets the length of the run: the
+whole ``make test`` took about an hour, against the 30 minutes that CI aims at.

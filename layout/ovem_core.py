@@ -174,7 +174,7 @@ def draw_resistor(drawing, device):
     width = value(params["w"])
     length = value(params["l"])
     bends = int(params.get("b", "0"))
-    cell = drawing.pcell("rppd", {"w": microns(width), "l": microns(length), "b": bends})
+    cell = drawing.pcell(device["model"], {"w": microns(width), "l": microns(length), "b": bends})
     pads = drawing.shapes(cell, "metal1")
     body = cell.dbbox()
     extra = []

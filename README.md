@@ -4,77 +4,154 @@ OVEM is the secondary-side feedback of an isolated point-of-load converter, buil
 SG13G2. It is supplied by the 3.3 V rail that it regulates. A divided copy of the rail is compared with a trimmed
 bandgap reference, and the amplified error sets the amplitude of a balanced 2 MHz square-wave carrier that drives
 a pulse transformer across the isolation barrier. The carrier peak is 0.7 V at the set point and rises by about
-7.6 V for each volt of rail, so a low rail gives a small carrier, which the primary-side controller reads as a
+7.5 V for each volt of rail, so a low rail gives a small carrier, which the primary-side controller reads as a
 demand for more power.
 
 ```
+                        ovem_core (drawn)
  SENSE --> rail divider --> INP --+
-                                  |  error amplifier          follower           push-pull legs
- bandgap --> buffer --> VREFI --> R1 --> INN -+--> (two-stage Miller) --> VEA --> NMOS --> VAMP --> NMOS/NMOS x2 --> OUTP, OUTN
-  (PTAT loop, start-up,  |                    ^           |                                             ^
-   TRIM0..TRIM4)         +-- 20k --> VREF pin +---- Rf ---+                                             |
- CLK 4 MHz --> divide-by-two (NAND latches) --> phase splitter --> PH1, PH2 ------------------------------+
- CLK --> clock watch --> REST (legs at rest) -----------------------------------------------------------+
+                                  |  error amplifier            follower            legs
+ bandgap --> buffer --> VREFI --> R1 --> INN -+--> (two-stage Miller) --> VEA --> NMOS --> VAMP --> NMOS+PMOS / NMOS x2 --> OUTP, OUTN
+  (PTAT loop, start-up,  |    |               ^            |  FB                   ^         |                                  ^
+   TRIM0..TRIM4)         |    +-- 20k --> VREF pin         +---- Rf ----+          +- clamp <+ (VAMP against VREF)             |
+                         +--> reference good --> RGOOD                                                                         |
+ CLK 4 MHz --> divide-by-two (cleared by REST) --> phase splitter --> PH1, PH2 ------------------------------------------------+
+ CLK, RGOOD --> clock watch --> REST (legs off, primary drained through 1.5 kOhm a side) --------------------------------------+
 ```
 
 Every block is a hand-written SPICE subcircuit on sg13_hv MOS, npn13G2, rppd and cap_cmim, one a file in
 `cells/`. The npn13G2 array of the bandgap and the resistor network are typed out by `cells/gen_bandgap.py` and
-`cells/gen_network.py`, whose outputs are committed and marked as generated.
+`cells/gen_network.py`, whose outputs are committed and marked as generated. ovem_core (bandgap, buffer,
+reference good, amplifier and network) is drawn by `layout/ovem_core.py`, a klayout.db script; the divider,
+splitter, clock watch, modulator and clamp stay schematics.
 
 ## Results
 
-All figures come from the schematic, with estimated wire loads, in ngspice. Each names the bench and corner that
-made it (`signoff sim signoff/ovem.toml BENCH --corner CORNER`). The corners are tt (3.3 V, 27 C), ss_cold
-(3.0 V, -40 C, passives and bipolars wcs) and ff_hot (3.6 V, 125 C, bcs). The carrier and regulation benches move
-the rail through the set point at every corner, because the rail is both the supply and the sensed input.
+Every row of `signoff/ovem.toml` simulates the extracted ovem_core with the other cells as schematics (signoff
+labels such a row "on the schematic" because some of its cells are). The extracted netlist is signoff's own
+capacitance extraction of the drawn core, passed through `layout/extracted.py` (see Layout). The corners are tt
+(3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives and bipolars wcs) and ff_hot (3.6 V, 125 C, bcs). Each figure names
+the bench that made it (`signoff sim signoff/ovem.toml BENCH --corner CORNER`); the values are those of one
+`make test` on a clean clone (the table that it leaves in `build/signoff/ovem/spec/table.md`), unless the row says
+otherwise. A blank cell is a corner that the row does not name.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Set-point error after trim | within 1.5% | -0.009% (code 16) | -0.121% (code 13) | -0.023% (code 18) | regulation |
-| Transfer gain | 7.22 to 7.98 (tt), 6.46 to 8.74 | 7.50 V/V | 7.57 V/V | 7.34 V/V | carrier |
-| Carrier peak at 3.3 V, code 16 | | 0.697 V | 0.578 V | 0.862 V | carrier |
-| 0.7 V crossing, code 16 | | 3.2996 V | 3.3148 V | 3.2775 V | carrier |
-| Carrier 2% below and above the crossing | 0.2 and 1.2 V within 0.15 V | 0.225, 1.205 V | 0.226, 1.215 V | 0.232, 1.185 V | carrier |
-| Duty cycle at the primary | 49 to 51% | 49.97% | 49.97% | 49.97% | carrier |
-| Supply current less the transformer's | 0.5 mA at tt | 0.113 mA | | | carrier |
-| Reference drift, code 16, box method | 60 ppm/C at tt | 8.4 ppm/C | | | drift |
-| Reference drift after trim at 27 C | 40 ppm/C (stretch) | 8.4 ppm/C (code 16) | | | drift_trimmed |
-| Reference spread, sigma over mean, 30 seeds | 0.667% | 0.464% | | | mismatch |
-| Start-up error 50 us after 3.0 V, worse of 10 us and 1 ms ramps | 0.5% | 0.005% | 0.0001% | 0.058% | startup |
-| Amplifier phase margin in its network, loaded | 55 deg | 94.6 deg | 95.1 deg | 94.9 deg | loop_gain |
-| Buffer phase margin, VREF pin open and at 50 pF | 55 deg | 79.0 deg | 68.4 deg | 71.9 deg | refbuf_loop |
-| Reference supply rejection, 1 Hz to 10 kHz | 40 dB (stretch) | 51.1 dB | 50.1 dB | 50.8 dB | psrr |
-| Reference line sensitivity, DC | 2 mV/V | 1.52 mV/V | 1.63 mV/V | 1.58 mV/V | linesens |
-| Reference noise, 10 Hz to 100 kHz, estimate from .noise | none (stretch) | 67 uV | 63 uV | 76 uV | noise |
-| OUTP, OUTN, VAMP over VDD, clock stopped 10 us | 1.0 | 0.51 | 0.52 | | clockstop |
-| Carrier while the rail ramps and CLK starts 20 us late | 0.2 V | 7 uV | 10 uV | 8 uV | latestart |
+| Set-point error after trim | within 1.5% | 0.088% (code 16) | not measured (operating point) | -0.216% (code 17) | regulation |
+| Transfer gain | 7.22 to 7.98 (tt), 6.46 to 8.74 | 7.27 V/V | not measured (operating point) | 7.07 V/V | carrier |
+| Carrier peak at 3.3 V, code 16 | | 0.675 V | | 0.824 V | carrier |
+| 0.7 V crossing, code 16 | | 3.3029 V | | 3.2817 V | carrier |
+| Carrier 2% below and above the crossing | 0.2 and 1.2 V within 0.15 V | 0.224, 1.164 V | not measured | 0.237, 1.151 V | carrier |
+| Duty cycle at the primary | 49 to 51% | 49.96% | not measured | 49.95% | carrier |
+| Edge overshoot over the plateau, set point | 0.35 V | 0.268 V | not measured | 0.294 V | carrier |
+| VAMP swing, set point | 0.7 V | 0.464 V | not measured | 0.512 V | carrier |
+| Supply current less the primary's net current | 0.5 mA at tt | 0.260 mA | | | carrier |
+| Reference drift, code 16, box method | 60 ppm/C at tt | 8.0 ppm/C | | | drift |
+| Reference drift after trim at 27 C | 40 ppm/C (stretch) | 8.5 ppm/C | | | drift_trimmed |
+| Reference spread, sigma over mean, 30 seeds | 0.667% | 0.503% | | | mismatch |
+| RGOOD high under mismatch, 30 seeds | every sample | 30 of 30 | | | mismatch |
+| Start-up error 50 us after 3.0 V, worse of 10 us and 1 ms ramps | 0.5% | 0.038% | 0.0004% | 0.055% | startup |
+| Final VREF of the start-up bench | 1.0 to 1.07 V | 1.0333 V | 1.0351 V | 1.0292 V | startup |
+| Amplifier phase margin in its network, loaded | 55 deg | 72.5 deg | 73.1 deg | 72.4 deg | loop_gain |
+| Buffer phase margin, VREF pin open and at 50 pF | 55 deg | 82.9 deg | 85.9 deg | 79.5 deg | refbuf_loop |
+| Reference supply rejection, 1 Hz to 10 kHz | 40 dB (stretch) | 45.7 dB | 44.7 dB | 46.5 dB | psrr |
+| Reference line sensitivity | 2 mV/V | 1.48 mV/V | 1.70 mV/V | 1.64 mV/V | linesens |
+| Reference noise, 10 Hz to 100 kHz, estimate from .noise | none (stretch) | 66 uV | 60 uV | 74 uV | noise |
+| Primary before RGOOD, 10 us ramp, pin open and 50 pF | 0.2 V | 16 uV | 14 uV | 11 uV | startcarrier |
+| RGOOD rises per start | exactly once | 1 | 1 | 1 | startcarrier |
+| VREFI over its final value during start-up | 1% | 4.59% (unmet) | 5.92% (unmet) | 3.18% (unmet) | startcarrier |
+| OUTP, OUTN and VAMP over VDD during start-up | 0.05 V | 0 V | 0 V | 0 V | startcarrier |
+| Carrier within 0.05 V of its settled value | 24 us | 17.8 us | 22.8 us | 13.8 us | startcarrier |
+| Largest gate voltage of any MOS, start-up on 3.3 V | 3.3 V (out of reach) | 3.606 V | 3.603 V | 3.606 V | startcarrier |
+| Largest drain-source voltage of any MOS, start-up | 3.3 V (out of reach) | 3.712 V | 3.742 V | 3.631 V | startcarrier |
+| Carrier peak, rail and SENSE at 3.6 V | 1.55 V | 1.276 V | 1.226 V | 1.350 V | highrail |
+| OUTP, OUTN and VAMP over VDD at 3.6 V | 1.0 | 0.500 | 0.492 | 0.504 | highrail |
+| Largest gate voltage of any MOS at 3.6 V | 3.6 V (out of reach) | 3.913 V | 3.936 V | 3.913 V | highrail |
+| Largest drain-source voltage of any MOS at 3.6 V | 3.6 V (out of reach) | 4.021 V | 4.056 V | 3.937 V | highrail |
+| VBG error where RGOOD is high, rail 1.0 to 3.3 V | 0.5% | 0.091% | 0.068% | 0.153% | railsweep |
+| Lowest rail with RGOOD high | 3.0 V | 2.84 V | 2.85 V | 2.83 V | railsweep |
+| OUTP, OUTN and VAMP over VDD, clock stopped 1.1 to 10 us, both phases, plus 2% and full scale | 1.0 | 0.553 | 0.632 | 0.511 (one case not measured) | clockstop |
+| Carrier while the rail ramps and CLK starts 20 us late | 0.2 V | 16 uV | 14 uV | 12 uV | latestart |
+| Running carrier 4 to 6 us after the late clock | 0.2 to 1.2 V | 0.686 V | 0.592 V | 0.833 V | latestart |
+| Area of the drawn core | none (stretch) | 92,345 um2 | | | ovem_core layout |
 
-The figures are those of one `signoff run signoff/ovem.toml` (the table it leaves in
-`build/signoff/ovem/spec/table.md`), except the carrier peak and the crossing at code 16, which the carrier bench
-prints beside its rows. A blank cell is a corner that the row does not name. The chosen trim codes are those of
-the regulation bench at 27 C for each process corner. The loop model and the drawn core do not exist yet, so the model's agreement (model_gain)
-and the core's area are open in `signoff/pending`, and the phase margin has been shown on the schematic only.
+Records made outside CI, each with its command, from the extracted core: `doc/mismatch300.rst` (300 samples at
+tt: sigma over mean 0.541%, 3 sigma 1.624%, farthest sample 1.465% from the mean, RGOOD high in all 300) and
+`doc/trim_mismatch.rst` (20 samples trimmed at 27 C, a core-level DC run with the modulator: within 0.15% at
+27 C and within 0.25% at -40 C, but two samples at 125 C read -5.67% and -2.40%, which is not explained yet).
+`make crossings` and `make dwell` have not been run on the extracted core.
+
+The carrier and regulation benches move the rail through the set point at every corner, because the rail is both
+the supply and the sensed input. The chosen trim codes are those of the regulation bench at 27 C for each process
+corner. The loop model does not exist yet, so model_gain is open in `signoff/pending`.
+
+Four rows are out of reach and printed as unmet (their three attempts are in `signoff/ovem.toml`): no MOS may
+see more than the rail, at 3.3 V during start-up and at 3.6 V. Clock and gate edges of 2 ns lift logic nodes 0.1
+to 0.3 V past the rail through the next stage's gate-drain capacitance, and in the dead time the primary's
+current commutes through a low side's drain diode, so OUTP or OUTN goes about 0.3 V below ground while the other
+high side's gate is at VDD. At the top of the specification's range, 3.6 V, every device across the rail sees
+3.6 V between gate and source or drain and source, against the kit's 3.3 V figure for HV devices of rated length
+(SG13G2 Process Specification, sections 2.4 and 2.5); every sg13_hv_nmos is at L 0.6 um or more and every
+sg13_hv_pmos at 0.5 um or more.
+
+VREFI's start-up overshoot is unmet on the extracted core (see `signoff/pending`): the reference runs high while
+the rail ramps and is kicked when REST releases the legs. At ss_cold the regulation bench and the carrier bench's
+second run, and at ff_hot one clock-stop case, have no figure: the whole circuit's operating point did not
+converge there, or converged through ngspice's transient fallback with the reference-good timer short of the
+rail (design notes). Those rows are in `signoff/pending` with their figures at the other corners.
 
 ![Carrier peak against the rail, and the primary voltage at 3.3 V](doc/carrier_tt.png)
 
-The plot shows the carrier bench's two runs at tt, code 16, on the schematic: the peak at each rail level, and
-the primary voltage over the last microsecond at 3.3 V. `doc/plot_carrier.py` draws it from those runs after
-`make test` (it needs matplotlib, which nothing else uses).
+The plot shows the carrier bench's two runs at tt, code 16, on the schematic core before it was drawn: the peak
+at each rail level, and the primary voltage over the last microsecond at 3.3 V. `doc/plot_carrier.py` draws it
+from those runs (it needs matplotlib, which nothing else uses).
 
-The block bench `benches/modulator.sp` measures the loaded follower and leg gains for the loop model. No row
-reads it yet, so `signoff run` does not run it.
+## Start-up and rest
+
+REST holds both high sides off and both low sides on, with the primary drained through about 1.5 kOhm on each
+side, and clears the divide-by-two. The clock watch asserts REST while RGOOD is low and after about 0.41 us
+without a CLK edge, and releases it on a falling CLK edge after five edges. RGOOD, from ovem_refgood, rises once
+VREFI has stayed within about 25 mV of VBG for about 7 us, the rail is above about 2.84 V against VBG and the
+loop has headroom; it has hysteresis and rises once per start (startcarrier, rgood_once). The primary sees no
+carrier until then (start_at_rest) and the carrier settles within 0.05 V by 17.6 to 17.8 us of a 10 us ramp at
+tt (start_settled). On a high rail the clamp in the modulator senses VAMP against VREF and pulls VEA down, holding
+the carrier at 1.28 V at tt (highrail). At the set point the primary overshoots the plateau at each edge and
+VAMP swings with the load; the carrier bench prints both (edge_overshoot, vamp_swing).
+
+## Layout
+
+![ovem_core as drawn](doc/ovem_core_layout.png)
+
+`make gds` draws ovem_core into `build/gds/ovem_core.gds`: the npn13G2 array (24 and 192 units and the output
+diode in a common-centroid grid, with a ring of shorted dummies), interdigitated rppd for the PTAT and output
+resistors and the network's unit segments, matched pairs drawn common-centroid, substrate ties, and every port
+labelled on Metal4 in the top cell. The buses run in three groups 3 um apart: the reference's nets with NBIAS,
+the amplifier's and the rest, and the reference-good logic's. `signoff run signoff/ovem_core.toml` holds it to
+zero DRC errors and an LVS match, simulates core_startup on its extraction at three corners, and gives its area.
+`layout/rules.py` checks LU.b and the space beside wide lines on the GDS and prints the violations (`make
+rules`). `doc/plot_layout.py` draws the plot (`make layout-plot`).
+
+`make extracted` runs signoff's extraction (`layout/magic.toml`) and writes the netlist that every row
+simulates: selft=0 restored on each npn13G2 as the schematic has it, the 106 shorted dummy units left out, and
+couplings under 1 fF moved to ground at both nets, so that every net keeps its total capacitance.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make run` | runs the whole circuit at tt on the bench transformer and prints the carrier peak at the set point (peak_v), the crossing rail (crossing_v), the transfer gain (gain_vv) and the duty cycle (duty_pct) |
-| `make test` | regenerates the generated netlists and checks them against the committed ones, runs the tests of the measurement code, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make run` | runs the carrier bench at tt and prints the carrier peak at the set point (peak_v), the crossing rail (crossing_v), the transfer gain (gain_vv) and the duty cycle (duty_pct) |
+| `make test` | regenerates the generated netlists and checks them against the committed ones, runs the tests of the project's measurement and netlist code, draws the core and checks its rules, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make gds`, `make extracted` | draws the core; writes the extracted netlist that the rows simulate |
+| `make rules`, `make layout-plot` | the project's LU.b and wide-line checks on the GDS; the layout plot |
+| `make crossings` | each block's shortest bench at ss 125 C 3.0 V, ff -40 C 3.6 V, ff 125 C 3.0 V, ss with bcs and ff with wcs, into `doc/crossings.rst` (outside CI) |
+| `make mismatch300` | the spread bench with 300 samples at tt, into `doc/mismatch300.rst` (outside CI) |
+| `make trim-mismatch` | the set point after the 27 C trim under mismatch, 20 samples, into `doc/trim_mismatch.rst` (outside CI) |
+| `make dwell` | the carrier bench's search run at its dwell and at twice it, into `doc/dwell.rst` (outside CI) |
 
-`make test` needs `signoff`, the project's sign-off command, with ngspice 45 and the IHP SG13G2 kit under
-`$PDK_ROOT`. Only a verdict of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-listed in `signoff/pending`, with its reason. `.ci/run` installs what the tests need (make and pytest) and runs
-`make test`.
+`make test` needs `signoff`, the project's sign-off command, with ngspice 45, KLayout's Python module and the IHP
+SG13G2 kit under `$PDK_ROOT`. Only a verdict of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is listed in `signoff/pending`, with its reason. `.ci/run` installs what the tests need (make and
+pytest) and runs `make test`.
 
 ## Pins
 
@@ -85,7 +162,7 @@ listed in `signoff/pending`, with its reason. `.ci/run` installs what the tests 
 | SENSE | input | the rail, joined to VDD at the load |
 | CLK | input | 4 MHz clock, 0 to VDD |
 | TRIM0 to TRIM4 | input | trim code, TRIM4 most significant, code 16 the untrimmed centre; each step moves VREF by 0.25% |
-| VREF | output | buffered reference for monitoring, 1.032 V at code 16, through 20 kOhm; load at most 50 pF |
+| VREF | output | buffered reference for monitoring, 1.033 V at code 16, through 20 kOhm; load at least 1 MOhm and at most 50 pF, which every whole-circuit bench places on it |
 | OUTP, OUTN | output | primary of the pulse transformer |
 
 ## Trim
@@ -99,7 +176,8 @@ same in three runs: one at code 16, one at the code computed from the step, and 
 | Folder | Contents |
 |---|---|
 | cells | one subcircuit a file, and the generators of the regular netlists |
-| benches | ngspice decks, the command benches (carrier, regulation) with their measurement code in `benches/ovembench`, and the bench transformer |
-| signoff | the configuration, the locked limits and the pending list |
-| tests | tests of the measurement code, and the planted faults |
-| doc | design review and design notes |
+| layout | the core's drawing script, its rule checks, the extraction configuration and the netlist filter |
+| benches | ngspice decks, the command benches with their measurement code in `benches/ovembench`, the records' writer, and the bench transformer |
+| signoff | the configurations, the locked limits and the pending list |
+| tests | tests of the measurement, record, stress, netlist and rule code, their cases, and the planted faults |
+| doc | design review, design notes, records and plots |
