@@ -172,3 +172,8 @@ Trim under mismatch at 125 C (open)
    27 C and 0.25% at -40 C, but samples 6 and 12 read -5.67% and -2.40% at 125 C. The regulation bench at
    ff_hot, without mismatch, reads -0.216%. The cause is not found yet; the DC sweep's crossing at 125 C has not
    been checked against a transient run of those samples.
+
+Dwell not quite settled (open)
+   With twice the carrier bench's 5.5 us dwell the crossing moved from 3.3035 V to 3.3027 V, -0.024% (``make
+   dwell``, tt, extracted core), against the 0.02% aimed at. A longer dwell would cost CI time at every corner;
+   not changed yet.

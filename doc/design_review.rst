@@ -130,7 +130,8 @@ from the schematic unless they say otherwise.
      - medium
      - Stops high and low in both phases; late_clock_running; startup_final (1.0 to 1.07 V); the clock from the
        rail in every whole-circuit deck; a dwell check outside CI.
-     - clockstop, latestart, startup; ``make dwell`` (doc/dwell.rst)
+     - clockstop, latestart, startup; ``make dwell`` (doc/dwell.rst): twice the dwell moves the crossing by
+       -0.024% at tt on the extracted core, over the 0.02% aimed at; not mended yet
    * - DR18
      - A resistive load under about 150 kOhm on the pin drags VREFI.
      - medium

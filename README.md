@@ -79,7 +79,9 @@ Records made outside CI, each with its command, from the extracted core: `doc/mi
 tt: sigma over mean 0.541%, 3 sigma 1.624%, farthest sample 1.465% from the mean, RGOOD high in all 300) and
 `doc/trim_mismatch.rst` (20 samples trimmed at 27 C, a core-level DC run with the modulator: within 0.15% at
 27 C and within 0.25% at -40 C, but two samples at 125 C read -5.67% and -2.40%, which is not explained yet).
-`make crossings` and `make dwell` have not been run on the extracted core.
+`doc/dwell.rst` (`make dwell`, tt): doubling the carrier bench's 5.5 us dwell moves the crossing by -0.024%,
+more than the 0.02% aimed at, so the bench's dwell leaves about 0.8 mV of history on the crossing. `make
+crossings` has not been run on the extracted core.
 
 The carrier and regulation benches move the rail through the set point at every corner, because the rail is both
 the supply and the sensed input. The chosen trim codes are those of the regulation bench at 27 C for each process
