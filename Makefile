@@ -34,7 +34,7 @@ generated:
 gds:
 	$(KLAYOUT_PYTHON) layout/ovem_core.py
 
-# signoff's extraction with selft=0 restored on the npn13G2, the netlist that signoff simulates
+# the netlist that signoff simulates: its own extraction passed through layout/extracted.py
 extracted: gds
 	signoff extract layout/magic.toml ovem_core --to build/magic
 	$(PYTHON) layout/extracted.py build/magic/ovem_core.spice build/extracted/ovem_core_selft0.spice

@@ -85,7 +85,7 @@ def main(argv):
     restored, count = restore(text)
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(f"* written by layout/extracted.py from {source.name}: selft=0 on its {count} npn13G2,"
-                      " couplings under 1 fF to ground\n" + lump(restored))
+                      f" couplings under {COUPLING_FLOOR * 1e15:g} fF to ground\n" + lump(restored))
     print(f"{output}: selft=0 on {count} npn13G2")
 
 

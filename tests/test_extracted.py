@@ -38,9 +38,13 @@ def test_no_npn_and_continued_line_fail():
         extracted.restore("X0 a a 0 0 npn13g2\n+ nx=1\n")
 
 
+def run_script(source, output):
+    return subprocess.run([sys.executable, str(ROOT / "layout/extracted.py"), str(source), str(output)],
+                          capture_output=True, text=True)
+
+
 def test_missing_source_fails(tmp_path):
-    done = subprocess.run([sys.executable, str(ROOT / "layout/extracted.py"), str(tmp_path / "none.spice"),
-                           str(tmp_path / "out.spice")], capture_output=True, text=True)
+    done = run_script(tmp_path / "none.spice", tmp_path / "out.spice")
     assert done.returncode != 0
     assert not (tmp_path / "out.spice").exists()
 
@@ -80,7 +84,6 @@ def test_unread_or_stray_capacitors_fail():
 
 def test_output_folder_is_made(tmp_path):
     output = tmp_path / "new" / "core.spice"
-    done = subprocess.run([sys.executable, str(ROOT / "layout/extracted.py"), str(CASE), str(output)],
-                          capture_output=True, text=True)
+    done = run_script(CASE, output)
     assert done.returncode == 0, done.stderr
     assert "selft=0 on its 2 npn13G2" in output.read_text().splitlines()[0]

@@ -68,11 +68,11 @@ def run_figures(text, bench):
         for item in match.group(3).split(", "):
             name, equals, value = item.partition("=")
             try:
+                if not equals:
+                    raise ValueError(item)
                 figures[name] = float(value)
             except ValueError as error:
                 raise RecordError(f"{bench} {match.group(2)}: '{item}' is not a figure") from error
-            if not equals:
-                raise RecordError(f"{bench} {match.group(2)}: '{item}' is not a figure")
         runs[match.group(2)] = figures
     if not runs:
         raise RecordError(f"the log holds no figures of {bench}")
