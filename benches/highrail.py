@@ -25,6 +25,7 @@ def main():
     control = "\n".join(stress.control_lines(found))
     text = circuit.circuit_text(header, netlist, [(0.0, RAIL), (STOP, RAIL)], 16) + f"""
 .control
+{circuit.OPTRAN}
 save v(outp) v(outn) v(rail) v(xdut.xmodulator.vamp) {saves}
 tran 2n {STOP:.4e} 0 5n
 let vpri = v(outp) - v(outn)

@@ -143,22 +143,43 @@ Device voltages past the rail
    60 fF on each divider node (divider and splitter trial deck, tt, 3.6 V) cut the highest node from 3.92 V to
    3.80 V and 3.78 V only.
 
-Reference high during the ramp (open)
-   On the extracted core VBG runs 1.2 to 1.8% above its final value while the rail ramps at 0.33 V/us, against
-   0.54% with the schematic core, and VREFI overshoots by 3.5% with 50 pF on the pin (core start-up trial at tt,
-   10 us ramp). Part of it is the mirror gate PG: the drawing gives it about 200 fF to nets that do not follow
-   the rail, so it lags the ramp and the mirror's currents rise. 2 pF more from PG to VDD took the trial's VBG
-   error to 1.78%, and 0.4 pF more to ground raised it to 3.44%. The rest is not found yet, and the
-   vrefi_overshoot row stays unmet.
+Reference overshoot at start-up on the extracted core
+   On the extracted core VREFI overshot its final value by 3.3% (pin open) and 4.6% (50 pF) at tt in
+   startcarrier, against 0.65% with the schematic core. Three causes were found in core start-up trials (10 us
+   ramp, 50 pF on the pin, the extracted netlist with chosen couplings deleted; the trial decks are not kept):
 
-Operating point of the whole circuit at the corners (open)
+   - The kick at RGOOD's rise, 34 mV within 3 ns, came from RGOOD's bus beside the comparator output OA, 24 fF
+     apart; OA is high-impedance and reaches VREFI through its pair's gate-drain capacitance. Deleting that
+     coupling took the kick from 3.2% to 0.44%. The logic group's buses now run in the order OA, OB, OC, OAB,
+     OBB, OCB, YB, SY, QC, SB, RGOOD, and the kick is 0.19%.
+   - The mirror gate PG follows the rail as it ramps, and each 0.1 pF from it to the loop's fixed nodes lifted
+     VBG by about 0.6% at 0.33 V/us. PG's bus now runs between Xbuffer/PB and VDD, and its tracks in the row
+     channels have an empty track on each side; PG's wiring to nets that do not follow the rail fell from 200 to
+     64 fF, and the error at the ramp's end with 1 pF on the pin from 1.80 to 1.07%.
+   - The start-up kick ran too long. With one mirror unit against the 0.7 uA pull-down on SU, XSU5 fed NG until
+     the loop had passed about a third of its current, and VBG overshot by 1.25% at tt and 3.4% at ss_cold.
+     Deleting SU's 80 fF of wiring alone took VREFI to 0.89%, so the turn-off was marginal. Four mirror units
+     stop the kick near a fourteenth of the current: VREFI overshoots by 0.02% at tt, 0.73% at ss_cold and 0.03%
+     at ff_hot, and VBG reaches 99% of its final value 9.7 to 13.2 us after the ramp starts. Five units left
+     0.07% at ss_cold but slowed VBG to 12.8 us there; one device of a quarter of the length in place of the four
+     units left 1.84% at ss_cold, since it does not track the mirror near threshold.
+
+   startcarrier on the extracted core then reads 0.12% (pin open) and 0.05% (50 pF) at tt, and 0.22% and 1.64%
+   at ss_cold, where the rail ramps to 3.3 V and the reference starts only at about 2.9 V, so VREFI rises by
+   1 V in about 1.5 us and the buffer slews into the pin's 20 kOhm and 50 pF. A buffer output stage a third
+   larger made it worse in the core trial (2.78% against 2.05%), and vrefi_overshoot stays open at ss_cold.
+
+Operating point of the whole circuit at the corners
    On the extracted core three whole-circuit runs of ``make test`` stopped or went wrong at their operating
    point: regulation at ss_cold and clockstop at ff_hot (phase 0, full scale) failed outright, and the carrier
-   bench's second run at ss_cold fell back on ngspice's transient operating point and ran no carrier in its
-   first level. gmin and source stepping fail in all three. The fallback freezes the reference-good timer part of
-   the way up, since that node has no DC path once every clear is off: a trial of the ss_cold regulation deck
-   ended it at 1.9 V with RGOOD low. A nodeset of RGOOD high and REST low let the carrier trial converge but not
-   the regulation trial. Not mended yet; the rows are in ``signoff/pending``.
+   bench's second run at ss_cold ran no carrier in its first level. gmin and source stepping fail in all three,
+   and ngspice falls back on a transient operating point of 10 us in 100 ns steps. That stops the
+   reference-good timer part of the way up, with RGOOD low (1.9 V on the timer in the ss_cold regulation deck),
+   and at ss its first step failed on the bipolars. The whole-circuit decks now set ``optran 1 1 1 10n 40u 0``,
+   which changes nothing where the operating point converges; the fallback then ends with the timer at the
+   rail and RGOOD high, as the true operating point has it. Each bench rerun at its corner on the extracted
+   core (before the start-up change above): regulation at ss_cold reads -0.078% (code 13), and clockstop at
+   ff_hot, phase 0, full scale 0.511.
 
 PTAT fault lost with the drawing
    Once the rows simulated the extracted core, the planted fault that draws the PTAT resistor in rhigh changed

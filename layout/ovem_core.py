@@ -34,7 +34,10 @@ RING_MARGIN = 1.5
 SECTION_GAP = 3.0
 QUIET_GAP = 3.0
 REFERENCE = {"VBG", "VREFI", "VREF", "NBIAS"}
-DIGITAL = {"RGOOD"} | {"Xrefgood/" + net for net in ("OA", "OB", "OC", "OAB", "OBB", "OCB", "QC", "YB", "SB", "SY")}
+RAIL_FOLLOWERS = ("Xbuffer/PB", "Xbandgap/SU", "Xbandgap/PG")
+# in bus order: the comparator outputs, high-impedance and tied to VREFI through their pairs, far from
+# the fast edges of SB and RGOOD
+DIGITAL = ["Xrefgood/" + net for net in ("OA", "OB", "OC", "OAB", "OBB", "OCB", "YB", "SY", "QC", "SB")] + ["RGOOD"]
 
 LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
@@ -244,7 +247,8 @@ SPLIT = ["Xbandgap/XROUT"]
 
 ORDERED = [
     ["Xbandgap/XP1A", "Xbandgap/XP2A", "Xbandgap/XP3A", "Xbandgap/XP1B", "Xbandgap/XP2B",
-     "Xbandgap/XP4", "Xbandgap/XP1C", "Xbandgap/XP2C", "Xbandgap/XP3B", "Xbandgap/XSU4"],
+     "Xbandgap/XP4", "Xbandgap/XP1C", "Xbandgap/XP2C", "Xbandgap/XP3B"],
+    ["Xbandgap/XSU4a", "Xbandgap/XSU4b", "Xbandgap/XSU4c", "Xbandgap/XSU4d"],
     ["Xbandgap/XROUT", "Xbandgap/XRPTAT"],
     ["Xrefgood/XA1a", "Xrefgood/XA2", "Xrefgood/XA1b"],
     ["Xrefgood/XB2a", "Xrefgood/XB1", "Xrefgood/XB2b"],
@@ -480,10 +484,14 @@ def route(drawing, rows, npn, ports):
     # Three groups of buses, QUIET_GAP apart: the reference's nets and NBIAS, then the amplifier's and the rest,
     # then the reference-good logic, which switches the full rail in a few ns. The trim pins, which
     # never move, and VSS start the middle group, beside the reference.
+    # The mirror gate PG and the start-up node SU follow the rail as it ramps, and their capacitance to the
+    # loop's nodes moves the loop's currents and lifts VBG, so their buses run last, beside Xbuffer/PB and VDD,
+    # which follow the rail too.
     buses = [net for net in ports if net in where] + sorted(
         net for net, places in where.items() if len(places) > 1 and net not in ports)
-    reference = [net for net in buses if net in REFERENCE or net.startswith(("Xbandgap/", "Xbuffer/"))]
-    digital = [net for net in buses if net in DIGITAL]
+    reference = [net for net in buses if (net in REFERENCE or net.startswith(("Xbandgap/", "Xbuffer/")))
+                 and net not in RAIL_FOLLOWERS] + list(RAIL_FOLLOWERS) + ["VDD"]
+    digital = sorted((net for net in buses if net in DIGITAL), key=DIGITAL.index)
     middle = [net for net in buses if net not in reference and net not in digital]
     middle.sort(key=lambda net: (not net.startswith("TRIM"), net != "VSS"))
     origin_x = 1.5
@@ -510,6 +518,11 @@ def route(drawing, rows, npn, ports):
         tracks = []
         assigned = {}
         for left, right, net in spans:
+            if net in RAIL_FOLLOWERS[1:]:
+                # a track of its own, with an empty track on each side
+                tracks.extend([float("inf")] * 3)
+                assigned[net] = (len(tracks) - 2, left, right)
+                continue
             for index, end in enumerate(tracks):
                 if end + 0.35 < left:
                     tracks[index] = right

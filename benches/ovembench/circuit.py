@@ -15,6 +15,10 @@ FIRST_DWELL = 6e-6
 DWELL = 5.5e-6
 MEASURE = 2.5e-6
 EDGE = 0.2e-6
+# An operating point that fails falls back to a transient one, 10 us long by default, which stops the
+# reference-good timer part-way with RGOOD low; 40 us lets it trip as the true operating point has it.
+# Its default 100 ns step failed on the bipolars at ss.
+OPTRAN = "optran 1 1 1 10n 40u 0"
 COLUMNS = ["time", "vpri", "vrail", "irail", "ipri", "vamp"]
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
                     r"unable to open|undefined parameter|could not find", re.I | re.M)
@@ -102,6 +106,7 @@ def deck(header, netlist, rails, code, temperature=None, dwell=DWELL):
     stop = levels[-1].stop
     text = circuit_text(header, netlist, points, code, temperature) + f"""
 .control
+{OPTRAN}
 save v(outp) v(outn) v(rail) i(vrail) i(v.xtransformer.vprimary) v(xdut.xmodulator.vamp)
 tran 2n {stop:.4e} 0 5n
 let vpri = v(outp) - v(outn)
