@@ -9,7 +9,7 @@ CROSSING_LOGS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING
 AT_startup := --at ramp=1e-5
 AT_refbuf_loop := --at cpin=5e-11
 
-.PHONY: run test generated unit signoff pending gds extracted rules layout-plot crossings mismatch300 trim-mismatch dwell FORCE
+.PHONY: run test generated unit signoff pending gds extracted rules layout-plot crossings mismatch300 trim-mismatch dwell model-records FORCE
 
 run:
 	signoff sim signoff/ovem.toml carrier --corner tt
@@ -71,3 +71,12 @@ dwell:
 	signoff sim signoff/ovem.toml dwell --corner tt --out build/dwell > build/dwell.log 2>&1
 	$(PYTHON) benches/record.py figures --title "Carrier bench dwell" --command "make dwell" \
 		--source "$(EXTRACTED_SOURCE)" --output doc/dwell.rst dwell build/dwell.log
+
+# the loop model's records, from the block figures of one model bench run at tt
+model-records:
+	@mkdir -p build
+	signoff sim signoff/ovem.toml model --corner tt --out build/model_record > build/model_record.log 2>&1
+	$(PYTHON) model/records.py setpoint build/model_record/spec/model/tt/command.log --command "make model-records" \
+		--source "$(EXTRACTED_SOURCE)" > doc/model_setpoint.rst
+	$(PYTHON) model/records.py transfer build/model_record/spec/model/tt/command.log --command "make model-records" \
+		--source "$(EXTRACTED_SOURCE)" > doc/model_transfer.rst

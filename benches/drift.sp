@@ -26,6 +26,7 @@ ROUTN outn 0 1meg
 
 .control
 dc temp -40 125 1
+wrdata drift.txt v(vref)
 meas dc vmax max v(vref)
 meas dc vmin min v(vref)
 meas dc vmean avg v(vref)

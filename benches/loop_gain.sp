@@ -36,6 +36,7 @@ ac dec 20 1 1g
 let loop = -1/(1-1/(2*(ac1.i_voltage*v(eao) - ac1.v_voltage*i(vprobe)) + ac1.v_voltage + i(vprobe)))
 let loop_db = db(loop)
 let loop_deg = 180*cph(loop)/pi
+wrdata loop_gain.txt loop_db loop_deg
 meas ac dc_gain_db find loop_db at=1
 meas ac crossover_hz when loop_db=0
 meas ac crossover_deg find loop_deg when loop_db=0

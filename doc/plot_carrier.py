@@ -1,4 +1,7 @@
-"""Draws doc/carrier_tt.png from the carrier bench's runs at tt, left in build/ by signoff."""
+"""Draws doc/carrier_tt.png from the carrier bench's runs at tt, left in build/ by signoff.
+
+Usage: python3 doc/plot_carrier.py [RUN_FOLDER [PNG]]
+"""
 import sys
 from pathlib import Path
 
@@ -6,6 +9,8 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+
+import benchrun
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
@@ -15,17 +20,19 @@ from ovembench import circuit, measure
 RUNS = ROOT / "build/signoff/ovem/spec/carrier/tt"
 
 
-def levels_of(name, rails):
-    table = circuit.read_table(RUNS / f"{name}.txt")
+def levels_of(runs, name, rails):
+    table = circuit.read_table(runs / f"{name}.txt")
     _, levels = circuit.staircase(rails)
     measured, peaks = circuit.level_peaks(table, levels)
     return table, levels, measured, peaks
 
 
-def main():
-    table, levels, rails, peaks = levels_of("carrier_search", circuit.rails(circuit.SET_POINT, SEARCH_PCT))
+def main(argv):
+    runs = Path(argv[0]) if argv else RUNS
+    png = Path(argv[1]) if len(argv) > 1 else ROOT / "doc/carrier_tt.png"
+    table, levels, rails, peaks = levels_of(runs, "carrier_search", circuit.rails(circuit.SET_POINT, SEARCH_PCT))
     first = measure.crossing_rail(rails, peaks, circuit.TARGET_PEAK)
-    _, _, around_rails, around_peaks = levels_of("carrier_around", circuit.rails(first, AROUND_PCT))
+    _, _, around_rails, around_peaks = levels_of(runs, "carrier_around", circuit.rails(first, AROUND_PCT))
 
     figure, (curve, wave) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
     curve.plot(around_rails, around_peaks, "o-", label="around the crossing")
@@ -43,10 +50,10 @@ def main():
     wave.plot([1e6 * (time - start) for time in times], values)
     wave.set_xlabel("time (us)")
     wave.set_ylabel("V(OUTP) - V(OUTN) (V)")
-    figure.suptitle("carrier bench, tt, code 16, schematic", fontsize=9)
+    figure.suptitle(benchrun.caption_of(runs.resolve()) + ", code 16", fontsize=8)
     figure.tight_layout()
-    figure.savefig(ROOT / "doc/carrier_tt.png")
+    figure.savefig(png)
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])

@@ -1,0 +1,596 @@
+OVEM datasheet
+==============
+
+OVEM is the secondary-side feedback of an isolated point-of-load converter, built at transistor level in IHP
+SG13G2. It is supplied by the 3.3 V rail that it regulates. A divided copy of the rail is compared with a trimmed
+bandgap reference, and the amplified error (VEA) sets, through an NMOS follower (VAMP), the amplitude of a
+balanced 2 MHz square-wave carrier that two NMOS push-pull legs put on a pulse transformer. The carrier peak is
+0.7 V at the set point and rises by about 7.6 V for each volt of rail, so a low rail gives a small carrier, which
+the primary-side controller reads as a demand for more power. Above 2% over the set point a clamp holds VAMP near
+1.3 V.
+
+The carrier is made from a 4 MHz clock by a divide-by-two. The legs are held at rest at start-up until the
+reference is good (RGOOD) and whenever the clock stops, and the primary is then drained through about 1.5 kOhm
+on each side.
+
+Block diagram
+-------------
+
+::
+
+                           ovem_core (drawn)
+    SENSE --> rail divider --> INP --+
+                                     |  error amplifier            follower            legs
+    bandgap --> buffer --> VREFI --> R1 --> INN -+--> (two-stage Miller) --> VEA --> NMOS --> VAMP --> NMOS+PMOS / NMOS x2 --> OUTP, OUTN
+     (PTAT loop, start-up,  |    |               ^            |  FB                   ^         |                                  ^
+      TRIM0..TRIM4)         |    +-- 20k --> VREF pin         +---- Rf ----+          +- clamp <+ (VAMP against VREF)             |
+                            +--> reference good --> RGOOD                                                                         |
+    CLK 4 MHz --> divide-by-two (cleared by REST) --> phase splitter --> PH1, PH2 ------------------------------------------------+
+    CLK, RGOOD --> clock watch --> REST (legs off, primary drained through 1.5 kOhm a side) --------------------------------------+
+
+The bandgap, its buffer, the reference-good detector, the error amplifier and the rppd network form ovem_core,
+which is drawn and extracted. The divider, phase splitter, clock watch, modulator and clamp are schematics. Every
+block is built from the kit's sg13_hv MOS, npn13G2, rppd and cap_cmim.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD
+     - supply
+     - The regulated 3.3 V rail, 3.0 to 3.6 V.
+   * - VSS
+     - supply
+     - Ground.
+   * - SENSE
+     - input
+     - The rail, joined to VDD at the load.
+   * - CLK
+     - input
+     - 4 MHz clock, 0 to VDD.
+   * - TRIM0 to TRIM4
+     - input
+     - Trim code, TRIM4 the most significant bit. Code 16 is the untrimmed centre, and each step moves VREF by
+       about 0.25%.
+   * - VREF
+     - output
+     - Buffered reference for monitoring, 1.033 V at code 16 (tt), through 20 kOhm. The load must be at least
+       1 MOhm and at most 50 pF. The whole-circuit testbenches place 1 MOhm and 50 pF on it, and startcarrier
+       also runs with the 50 pF left off.
+   * - OUTP, OUTN
+     - output
+     - Primary of the pulse transformer.
+
+Absolute maximum ratings
+------------------------
+
+OVEM has no ratings of its own beyond those of the kit's devices. The kit gives 3.3 V as the largest gate-source
+voltage of sg13_hv MOS at the rated length (NMOS of L 0.6 um or more, PMOS of 0.5 um or more) and as the largest
+drain-source voltage in the model card (SG13G2 Process Specification, sections 2.4 and 2.5). Every
+sg13_hv_nmos in OVEM is drawn at L 0.6 um or more and every sg13_hv_pmos at 0.5 um or more.
+
+OVEM does not stay inside that figure. At the top of the specification's 3.6 V range a device across the rail
+sees 3.6 V between gate and source or between drain and source, against the kit's 3.3 V figure in its SG13G2
+Process Specification, sections 2.4 and 2.5. On a 3.3 V rail as well, 2 ns clock and gate edges lift logic nodes
+0.1 to 0.3 V past the rail through the next stage's gate-drain capacitance. In the dead time the primary's
+current commutes through a low side's drain diode, so OUTP or OUTN goes about 0.3 V below ground while the other
+high side's gate is at VDD. The four rows that hold these voltages are out of reach and printed as unmet in the
+electrical characteristics, each with three recorded attempts.
+
+Recommended operating conditions
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Quantity
+     - Min
+     - Typ
+     - Max
+     - Note
+   * - VDD and SENSE
+     - 3.0 V
+     - 3.3 V
+     - 3.6 V
+     - SENSE joined to VDD at the load
+   * - Temperature
+     - -40 C
+     - 27 C
+     - 125 C
+     -
+   * - CLK frequency
+     -
+     - 4 MHz
+     -
+     - 0 to VDD, 2 ns edges through 100 Ohm in the testbenches
+   * - CLK and TRIM0 to TRIM4 levels
+     - VSS
+     -
+     - VDD
+     - TRIM pins tied to VDD or VSS
+   * - Rail ramp at start-up
+     - 10 us
+     -
+     - 1 ms
+     - the ramps of the start-up testbenches
+   * - VREF load resistance
+     - 1 MOhm
+     -
+     -
+     -
+   * - VREF load capacitance
+     -
+     -
+     - 50 pF
+     -
+   * - Trim code
+     - 0
+     - 16
+     - 31
+     - chosen at 27 C, see Trim
+
+The transformer that every figure assumes is described under Application notes.
+
+Electrical characteristics
+--------------------------
+
+Each figure comes from the run of the bench named in its row inside one ``make test`` on a clean clone, which
+runs ``signoff run signoff/ovem.toml`` and leaves the table in ``build/signoff/ovem/spec/table.md``. One bench
+at one corner is repeated by ``signoff sim signoff/ovem.toml BENCH --corner CORNER``. The corners are tt (3.3 V,
+27 C), ss_cold (3.0 V, -40 C, passives and bipolars wcs) and ff_hot (3.6 V, 125 C, bcs). A blank cell is a corner
+that the row does not name.
+
+The source column says what was simulated. Extraction means ovem_core as extracted from its layout, with the
+modulator that loads it as a schematic. Extraction and schematic means the whole circuit on the bench
+transformer, with the extracted core and the divider, splitter, clock watch, modulator and clamp as schematics.
+Layout means the drawn core itself. No figure comes from the loop model yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 11 11 11 11 12
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+     - Run
+   * - Set-point error after trim
+     - within 1.5%
+     - 0.088% (code 16)
+     - not measured (operating point)
+     - -0.216% (code 17)
+     - extraction and schematic
+     - make test, regulation
+   * - Transfer gain
+     - 7.22 to 7.98 (tt), 6.46 to 8.74
+     - 7.27 V/V
+     - not measured (operating point)
+     - 7.07 V/V
+     - extraction and schematic
+     - make test, carrier
+   * - Carrier peak at 3.3 V, code 16
+     -
+     - 0.675 V
+     -
+     - 0.824 V
+     - extraction and schematic
+     - make test, carrier
+   * - 0.7 V crossing, code 16
+     -
+     - 3.3029 V
+     -
+     - 3.2817 V
+     - extraction and schematic
+     - make test, carrier
+   * - Carrier 2% below and above the crossing
+     - 0.2 and 1.2 V within 0.15 V
+     - 0.224, 1.164 V
+     - not measured
+     - 0.237, 1.151 V
+     - extraction and schematic
+     - make test, carrier
+   * - Duty cycle at the primary
+     - 49 to 51%
+     - 49.96%
+     - not measured
+     - 49.95%
+     - extraction and schematic
+     - make test, carrier
+   * - Edge overshoot over the plateau, set point
+     - 0.35 V
+     - 0.268 V
+     - not measured
+     - 0.294 V
+     - extraction and schematic
+     - make test, carrier
+   * - VAMP swing, set point
+     - 0.7 V
+     - 0.464 V
+     - not measured
+     - 0.512 V
+     - extraction and schematic
+     - make test, carrier
+   * - Supply current less the primary's net current
+     - 0.5 mA at tt
+     - 0.260 mA
+     -
+     -
+     - extraction and schematic
+     - make test, carrier
+   * - Reference drift, code 16, box method
+     - 60 ppm/C at tt
+     - 8.0 ppm/C
+     -
+     -
+     - extraction
+     - make test, drift
+   * - Reference drift after trim at 27 C
+     - 40 ppm/C (stretch)
+     - 8.5 ppm/C
+     -
+     -
+     - extraction
+     - make test, drift_trimmed
+   * - Reference spread, sigma over mean, 30 seeds
+     - 0.667%
+     - 0.503%
+     -
+     -
+     - extraction
+     - make test, mismatch
+   * - RGOOD high under mismatch, 30 seeds
+     - every sample
+     - 30 of 30
+     -
+     -
+     - extraction
+     - make test, mismatch
+   * - Start-up error 50 us after 3.0 V, worse of 10 us and 1 ms ramps
+     - 0.5%
+     - 0.038%
+     - 0.0004%
+     - 0.055%
+     - extraction
+     - make test, startup
+   * - Final VREF of the start-up bench
+     - 1.0 to 1.07 V
+     - 1.0333 V
+     - 1.0351 V
+     - 1.0292 V
+     - extraction
+     - make test, startup
+   * - Amplifier phase margin in its network, loaded
+     - 55 deg
+     - 72.5 deg
+     - 73.1 deg
+     - 72.4 deg
+     - extraction
+     - make test, loop_gain
+   * - Buffer phase margin, VREF pin open and at 50 pF
+     - 55 deg
+     - 82.9 deg
+     - 85.9 deg
+     - 79.5 deg
+     - extraction
+     - make test, refbuf_loop
+   * - Reference supply rejection, 1 Hz to 10 kHz
+     - 40 dB (stretch)
+     - 45.7 dB
+     - 44.7 dB
+     - 46.5 dB
+     - extraction
+     - make test, psrr
+   * - Reference line sensitivity
+     - 2 mV/V
+     - 1.48 mV/V
+     - 1.70 mV/V
+     - 1.64 mV/V
+     - extraction and schematic
+     - make test, linesens
+   * - Reference noise, 10 Hz to 100 kHz, estimate from .noise
+     - none (stretch)
+     - 66 uV
+     - 60 uV
+     - 74 uV
+     - extraction
+     - make test, noise
+   * - Primary before RGOOD, 10 us ramp, pin open and 50 pF
+     - 0.2 V
+     - 16 uV
+     - 14 uV
+     - 11 uV
+     - extraction and schematic
+     - make test, startcarrier
+   * - RGOOD rises per start
+     - exactly once
+     - 1
+     - 1
+     - 1
+     - extraction and schematic
+     - make test, startcarrier
+   * - VREFI over its final value during start-up
+     - 1%
+     - 4.59% (unmet)
+     - 5.92% (unmet)
+     - 3.18% (unmet)
+     - extraction and schematic
+     - make test, startcarrier
+   * - OUTP, OUTN and VAMP over VDD during start-up
+     - 0.05 V
+     - 0 V
+     - 0 V
+     - 0 V
+     - extraction and schematic
+     - make test, startcarrier
+   * - Carrier within 0.05 V of its settled value
+     - 24 us
+     - 17.8 us
+     - 22.8 us
+     - 13.8 us
+     - extraction and schematic
+     - make test, startcarrier
+   * - Largest gate voltage of any MOS, start-up on 3.3 V
+     - 3.3 V (out of reach)
+     - 3.606 V
+     - 3.603 V
+     - 3.606 V
+     - extraction and schematic
+     - make test, startcarrier
+   * - Largest drain-source voltage of any MOS, start-up
+     - 3.3 V (out of reach)
+     - 3.712 V
+     - 3.742 V
+     - 3.631 V
+     - extraction and schematic
+     - make test, startcarrier
+   * - Carrier peak, rail and SENSE at 3.6 V
+     - 1.55 V
+     - 1.276 V
+     - 1.226 V
+     - 1.350 V
+     - extraction and schematic
+     - make test, highrail
+   * - OUTP, OUTN and VAMP over VDD at 3.6 V
+     - 1.0
+     - 0.500
+     - 0.492
+     - 0.504
+     - extraction and schematic
+     - make test, highrail
+   * - Largest gate voltage of any MOS at 3.6 V
+     - 3.6 V (out of reach)
+     - 3.913 V
+     - 3.936 V
+     - 3.913 V
+     - extraction and schematic
+     - make test, highrail
+   * - Largest drain-source voltage of any MOS at 3.6 V
+     - 3.6 V (out of reach)
+     - 4.021 V
+     - 4.056 V
+     - 3.937 V
+     - extraction and schematic
+     - make test, highrail
+   * - VBG error where RGOOD is high, rail 1.0 to 3.3 V
+     - 0.5%
+     - 0.091%
+     - 0.068%
+     - 0.153%
+     - extraction
+     - make test, railsweep
+   * - Lowest rail with RGOOD high
+     - 3.0 V
+     - 2.84 V
+     - 2.85 V
+     - 2.83 V
+     - extraction
+     - make test, railsweep
+   * - OUTP, OUTN and VAMP over VDD, clock stopped 1.1 to 10 us, both phases, plus 2% and full scale
+     - 1.0
+     - 0.553
+     - 0.632
+     - 0.511 (one case not measured)
+     - extraction and schematic
+     - make test, clockstop
+   * - Carrier while the rail ramps and CLK starts 20 us late
+     - 0.2 V
+     - 16 uV
+     - 14 uV
+     - 12 uV
+     - extraction and schematic
+     - make test, latestart
+   * - Running carrier 4 to 6 us after the late clock
+     - 0.2 to 1.2 V
+     - 0.686 V
+     - 0.592 V
+     - 0.833 V
+     - extraction and schematic
+     - make test, latestart
+   * - Area of the drawn core
+     - none (stretch)
+     - 92,345 um2
+     -
+     -
+     - layout
+     - make test, signoff/ovem_core.toml
+
+In that run the regulation bench and the carrier bench's second run had no figure at ss_cold, and one clock-stop
+case had none at ff_hot, because the whole circuit's operating point did not converge there. Those rows read "not
+measured". VREFI's overshoot during start-up is unmet at every corner in that run. Four rows are out of reach (see
+Absolute maximum ratings) and are printed as unmet with their best figures. The rows whose limit is 1.0 give the
+highest of OUTP, OUTN and VAMP as a fraction of VDD.
+
+Three records were made outside CI, each from the extracted core with its own command. ``make mismatch300``
+(300 samples at tt) gives a sigma over mean of 0.541%, a 3 sigma of 1.624%, a farthest sample 1.465% from the
+mean, and RGOOD high in all 300. ``make trim-mismatch`` (20 samples trimmed at 27 C, a core-level DC run with the
+modulator) stays within 0.15% at 27 C and within 0.25% at -40 C, but two samples at 125 C read -5.67% and -2.40%,
+which is not explained yet. ``make dwell`` (tt) shows that doubling the carrier bench's 5.5 us dwell moves the
+crossing by -0.024%, so the bench's dwell leaves about 0.8 mV of history on the crossing. ``make crossings`` has
+not been run on the extracted core.
+
+Typical curves
+--------------
+
+Each curve is drawn by a script in ``doc/`` from the files that the run named in its caption left in
+``build/``. These runs are single benches at one corner, made after the run that gave the table, so a curve and
+a table figure can differ. The table stands until both are refreshed from the next full sign-off run. Given no
+folder, ``plot_drift.py``, ``plot_loop_gain.py``, ``plot_startcarrier.py`` and ``plot_carrier.py`` read the
+sign-off run's own folder (``build/signoff/ovem/spec/BENCH/CASE``), and ``plot_trim_curve.py`` reads the three
+trim_curve runs named below. The scripts need matplotlib.
+
+.. figure:: drift_tt.png
+
+   VREF at code 16 against temperature, from
+   ``signoff sim signoff/ovem.toml drift --corner tt -j 1 --out build/dev/sheet_drift_tt`` (extraction). The run
+   gives 8.0 ppm/C by the box method, as the table does. Drawn by ``python3 doc/plot_drift.py
+   build/dev/sheet_drift_tt/spec/drift/tt``.
+
+.. figure:: loop_gain_tt.png
+
+   Loop gain and phase of the error amplifier in its network, loaded by the modulator, by Tian's method with the
+   probe between VEA and FB, from
+   ``signoff sim signoff/ovem.toml loop_gain --corner tt -j 1 --out build/dev/sheet_loop_gain_tt``
+   (extraction). This run crosses over at 170 kHz with 71.8 deg of phase margin, against the table's 72.5 deg
+   from the sign-off run. Drawn by ``python3 doc/plot_loop_gain.py
+   build/dev/sheet_loop_gain_tt/spec/loop_gain/tt``.
+
+.. figure:: startcarrier_tt.png
+
+   Start-up with the clock running from the start, the rail ramped to 3.3 V in 10 us, code 16, 50 pF on VREF
+   (case tt_cpin_5e-11), from ``signoff sim signoff/ovem.toml startcarrier --corner tt --out build/dev/p_sc_tt``
+   (extraction and schematic). The primary is at rest until RGOOD rises at 18.3 us, and the carrier then runs at
+   0.68 V. This run reads VREFI 0.05% over its final value, against the table's 4.59% (unmet) from the sign-off
+   run. Drawn by ``python3 doc/plot_startcarrier.py build/dev/p_sc_tt/spec/startcarrier/tt_cpin_5e-11``.
+
+.. figure:: trim_curve.png
+
+   VREF against the trim code at 27 C for the three process corners, each at its own supply, from
+   ``signoff sim signoff/ovem.toml trim_curve --corner CORNER --at temp=27 -j 1 --out
+   build/dev/sheet_trim_curve_CORNER`` (extraction). Drawn by ``python3 doc/plot_trim_curve.py``.
+
+.. figure:: carrier_tt.png
+
+   Carrier peak against the rail, and the primary voltage over the last microsecond at 3.3 V, from the carrier
+   bench's two runs at tt, code 16, in a sign-off run on the schematic core before the core was drawn. The
+   primary overshoots the plateau at each edge. The table's overshoot (0.268 V at tt) comes from the extracted
+   core. ``python3 doc/plot_carrier.py RUN_FOLDER`` draws the plot from a carrier run's folder, and
+   ``build/signoff/ovem/spec/carrier/tt`` when none is given.
+
+.. figure:: ovem_core_layout.png
+
+   ovem_core as drawn by ``make gds`` into ``build/gds/ovem_core.gds`` (layout), plotted by ``make
+   layout-plot``.
+
+Trim
+----
+
+The trim is set once, at 27 C, with the converter closed around OVEM. The code is stepped until the carrier
+crosses 0.7 V at the rail nearest the set point. A higher code raises the reference, and the crossing with it.
+
+The regulation bench chooses the code in the same way, in three runs of the whole circuit:
+
+1. At 27 C and code 16, the crossing is found over rails at the set point and 2% either side of it.
+2. The code is computed from that error at one step (0.25%) a code, so 16 less the error in steps, rounded and
+   held within 0 to 31. At 27 C the crossing is found again with that code, over rails 0.75% and 2% either side
+   of the set point, to confirm it. If the confirmed error is still more than half a step, the code is moved
+   once more from that error and taken unconfirmed, and the bench says so.
+3. With the chosen code, the crossing is found at the corner's own temperature.
+
+At tt the bench keeps code 16, and at ff_hot it chooses code 17 (see the set-point row).
+
+The trim_curve bench holds ovem_core at 27 C with each corner's process and supply and steps the code from 0 to
+31, one operating point a code. Its figures are in % of VREF at code 16.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - VREF, code 16
+     - Mean step
+     - Smallest step
+     - Largest step
+     - Code 0
+     - Code 31
+   * - tt
+     - 1.0333 V
+     - 0.260%
+     - 0.250%
+     - 0.296%
+     - -4.17%
+     - +3.88%
+   * - ss_cold
+     - 1.0376 V
+     - 0.256%
+     - 0.241%
+     - 0.301%
+     - -4.13%
+     - +3.82%
+   * - ff_hot
+     - 1.0310 V
+     - 0.263%
+     - 0.254%
+     - 0.297%
+     - -4.22%
+     - +3.92%
+
+The source is extraction, and each row is the run
+``signoff sim signoff/ovem.toml trim_curve --corner CORNER --at temp=27 -j 1 --out build/dev/sheet_trim_curve_CORNER``.
+The curve is monotonic at every corner, and the largest step is the carry from code 15 to 16. The mean step is
+about 4% larger than the 0.25% that the bench's computed code assumes, so a code 13 or more steps from 16 can
+land one step past the best one, which the confirming run catches. At ss_cold the operating point at code 16
+converges only through ngspice's transient fallback (after code 15), and it reads 0.005% above an operating point
+of code 16 alone, which accounts for the smallest step there.
+
+Application notes
+-----------------
+
+Transformer
+   Every figure assumes the testbench transformer: 1:1, 1 mH magnetizing inductance, 2 uH leakage referred to
+   the primary, a Q of 20 at 2 MHz (core loss as 251 kOhm across the magnetizing inductance), 1 Ohm per winding
+   and 2 pF between the windings, split over both ends. The secondary is loaded by 10 kOhm in parallel with
+   10 pF and is tied to its own ground through 10 MOhm. The carrier peak is the differential primary voltage
+   averaged over the last 40% of each half-period, with both polarities averaged over at least four periods.
+   The peak magnetizing current at a 1.2 V carrier is about 0.15 mA.
+
+Clock input
+   CLK takes a 4 MHz clock from logic on the same rail, swinging 0 to VDD. The testbenches drive it through
+   100 Ohm with 2 ns edges and a duty cycle near 50%. The divide-by-two makes the 2 MHz carrier, whose duty cycle
+   at the primary is 49.96% at tt.
+
+Start-up
+   REST holds the legs at rest until RGOOD is high. RGOOD rises once VREFI has stayed within about 25 mV of VBG
+   for about 7 us, the rail is above about 2.84 V and the loop has headroom. It has hysteresis and rises once per
+   start. REST is then released on a falling CLK edge after five edges, so that the first half-period starts with
+   the flux centred. The divide-by-two is cleared while REST is asserted. On a 10 us ramp at tt the carrier is
+   within 0.05 V of its settled value 17.8 us after the ramp starts. When the clock starts late, the legs stay at
+   rest until it runs.
+
+Clock loss
+   The clock watch asserts REST after about 0.41 us without a CLK edge, and releases it as at start-up once the
+   clock returns.
+
+Rest state
+   At rest both high sides are off and both low sides are on, and the primary is drained through about 1.5 kOhm
+   on each side, so its stored magnetizing current decays with a time constant near 0.3 us.
+
+What the primary side sees
+   While running, the primary sees the balanced 2 MHz carrier, whose peak runs from 0.2 to 1.2 V as the rail runs
+   from 2% below to 2% above the set point. On a high rail the clamp holds the carrier near 1.28 V (tt, rail at
+   3.6 V). At rest, before RGOOD and after a clock loss, it sees no carrier (16 uV at tt before RGOOD). A missing
+   carrier looks the same as a rail far below its set point, so the primary-side controller needs a limit of its
+   own while the carrier is absent.
+
+Loop model
+----------
+
+The loop model's figures come from the model bench, which has not been run for this datasheet.

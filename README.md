@@ -80,12 +80,16 @@ tt: sigma over mean 0.541%, 3 sigma 1.624%, farthest sample 1.465% from the mean
 `doc/trim_mismatch.rst` (20 samples trimmed at 27 C, a core-level DC run with the modulator: within 0.15% at
 27 C and within 0.25% at -40 C, but two samples at 125 C read -5.67% and -2.40%, which is not explained yet).
 `doc/dwell.rst` (`make dwell`, tt): doubling the carrier bench's 5.5 us dwell moves the crossing by -0.024%,
-more than the 0.02% aimed at, so the bench's dwell leaves about 0.8 mV of history on the crossing. `make
-crossings` has not been run on the extracted core.
+more than the 0.02% aimed at, so the bench's dwell leaves about 0.8 mV of history on the crossing. `doc/crossings.rst`
+(`make crossings`) holds each block's shortest bench at the five crossings of the ranges: every row that applies
+is met except edge_overshoot at ff_cold (-40 C, 3.6 V), 0.360 V against 0.35 V, which stays in `signoff/pending`.
+function_tt, the typical row, is listed there too; it reads 6.91 V/V at ss_hot and 7.06 V/V at ff_hot_low, where
+the all-corner row function holds.
 
 The carrier and regulation benches move the rail through the set point at every corner, because the rail is both
 the supply and the sensed input. The chosen trim codes are those of the regulation bench at 27 C for each process
-corner. The loop model does not exist yet, so model_gain is open in `signoff/pending`.
+corner. The loop model (`model/ovem_model.py`) takes its parameters from block runs inside the model bench at each
+corner and is compared there with one short whole-circuit run on the transfer gain (model_gain).
 
 Four rows are out of reach and printed as unmet (their three attempts are in `signoff/ovem.toml`): no MOS may
 see more than the rail, at 3.3 V during start-up and at 3.6 V. Clock and gate edges of 2 ns lift logic nodes 0.1
@@ -96,11 +100,17 @@ high side's gate is at VDD. At the top of the specification's range, 3.6 V, ever
 (SG13G2 Process Specification, sections 2.4 and 2.5); every sg13_hv_nmos is at L 0.6 um or more and every
 sg13_hv_pmos at 0.5 um or more.
 
-VREFI's start-up overshoot is unmet on the extracted core (see `signoff/pending`): the reference runs high while
-the rail ramps and is kicked when REST releases the legs. At ss_cold the regulation bench and the carrier bench's
-second run, and at ff_hot one clock-stop case, have no figure: the whole circuit's operating point did not
-converge there, or converged through ngspice's transient fallback with the reference-good timer short of the
-rail (design notes). Those rows are in `signoff/pending` with their figures at the other corners.
+VREFI's start-up overshoot is unmet at ss_cold with 50 pF on the pin (see `signoff/pending`). There the rail
+ramps to 3.3 V at -40 C, the reference starts only near 2.9 V, and the buffer slews into the pin's 20 kOhm and
+50 pF. The design notes give the causes found on the extracted core and the attempts made.
+
+Planted faults are [[fault]] entries that signoff applies to a copy of the project and must see caught.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| PTAT resistor drawn in rhigh | `tests/faults/ptat_resistor_rhigh.patch` | drift, `signoff/ovem.toml` |
+| Rf typed out with 29 unit segments, closed-loop gain 30 | `tests/faults/rf_segment_missing.patch` | function_tt, `signoff/ovem.toml` |
+| One 8x npn13G2 unit wired to the 1x side | `tests/faults/npn_unit_on_wrong_side.patch` | lvs, `signoff/ovem_core.toml` |
 
 ![Carrier peak against the rail, and the primary voltage at 3.3 V](doc/carrier_tt.png)
 
