@@ -150,7 +150,7 @@ that the row does not name.
 The source column says what was simulated. Extraction means ovem_core as extracted from its layout, with the
 modulator that loads it as a schematic. Extraction and schematic means the whole circuit on the bench
 transformer, with the extracted core and the divider, splitter, clock watch, modulator and clamp as schematics.
-Layout means the drawn core itself. No figure comes from the loop model yet.
+Layout means the drawn core itself. The loop model's figures are in their own section below.
 
 .. list-table::
    :header-rows: 1
@@ -165,58 +165,58 @@ Layout means the drawn core itself. No figure comes from the loop model yet.
      - Run
    * - Set-point error after trim
      - within 1.5%
-     - 0.088% (code 16)
-     - not measured (operating point)
-     - -0.216% (code 17)
+     - 0.087% (code 16)
+     - -0.086% (code 13)
+     - -0.218% (code 17)
      - extraction and schematic
      - make test, regulation
    * - Transfer gain
      - 7.22 to 7.98 (tt), 6.46 to 8.74
-     - 7.27 V/V
-     - not measured (operating point)
-     - 7.07 V/V
+     - 7.28 V/V
+     - 7.36 V/V
+     - 7.08 V/V
      - extraction and schematic
      - make test, carrier
    * - Carrier peak at 3.3 V, code 16
      -
      - 0.675 V
-     -
-     - 0.824 V
+     - 0.573 V
+     - 0.825 V
      - extraction and schematic
      - make test, carrier
    * - 0.7 V crossing, code 16
      -
      - 3.3029 V
-     -
-     - 3.2817 V
+     - 3.3164 V
+     - 3.2816 V
      - extraction and schematic
      - make test, carrier
    * - Carrier 2% below and above the crossing
      - 0.2 and 1.2 V within 0.15 V
-     - 0.224, 1.164 V
-     - not measured
-     - 0.237, 1.151 V
+     - 0.223, 1.164 V
+     - 0.224, 1.167 V
+     - 0.236, 1.151 V
      - extraction and schematic
      - make test, carrier
    * - Duty cycle at the primary
      - 49 to 51%
      - 49.96%
-     - not measured
+     - 49.97%
      - 49.95%
      - extraction and schematic
      - make test, carrier
    * - Edge overshoot over the plateau, set point
      - 0.35 V
-     - 0.268 V
-     - not measured
+     - 0.267 V
+     - 0.233 V
      - 0.294 V
      - extraction and schematic
      - make test, carrier
    * - VAMP swing, set point
      - 0.7 V
-     - 0.464 V
-     - not measured
-     - 0.512 V
+     - 0.461 V
+     - 0.417 V
+     - 0.510 V
      - extraction and schematic
      - make test, carrier
    * - Supply current less the primary's net current
@@ -235,14 +235,14 @@ Layout means the drawn core itself. No figure comes from the loop model yet.
      - make test, drift
    * - Reference drift after trim at 27 C
      - 40 ppm/C (stretch)
-     - 8.5 ppm/C
+     - 8.0 ppm/C
      -
      -
      - extraction
      - make test, drift_trimmed
    * - Reference spread, sigma over mean, 30 seeds
      - 0.667%
-     - 0.503%
+     - 0.481%
      -
      -
      - extraction
@@ -256,9 +256,9 @@ Layout means the drawn core itself. No figure comes from the loop model yet.
      - make test, mismatch
    * - Start-up error 50 us after 3.0 V, worse of 10 us and 1 ms ramps
      - 0.5%
-     - 0.038%
+     - 0.031%
      - 0.0004%
-     - 0.055%
+     - 0.061%
      - extraction
      - make test, startup
    * - Final VREF of the start-up bench
@@ -270,43 +270,43 @@ Layout means the drawn core itself. No figure comes from the loop model yet.
      - make test, startup
    * - Amplifier phase margin in its network, loaded
      - 55 deg
+     - 71.8 deg
      - 72.5 deg
-     - 73.1 deg
-     - 72.4 deg
+     - 71.5 deg
      - extraction
      - make test, loop_gain
    * - Buffer phase margin, VREF pin open and at 50 pF
      - 55 deg
-     - 82.9 deg
-     - 85.9 deg
-     - 79.5 deg
+     - 83.1 deg
+     - 85.7 deg
+     - 79.4 deg
      - extraction
      - make test, refbuf_loop
    * - Reference supply rejection, 1 Hz to 10 kHz
      - 40 dB (stretch)
-     - 45.7 dB
-     - 44.7 dB
-     - 46.5 dB
+     - 47.7 dB
+     - 46.7 dB
+     - 48.3 dB
      - extraction
      - make test, psrr
    * - Reference line sensitivity
      - 2 mV/V
-     - 1.48 mV/V
-     - 1.70 mV/V
-     - 1.64 mV/V
+     - 1.52 mV/V
+     - 1.73 mV/V
+     - 1.67 mV/V
      - extraction and schematic
      - make test, linesens
    * - Reference noise, 10 Hz to 100 kHz, estimate from .noise
      - none (stretch)
-     - 66 uV
-     - 60 uV
-     - 74 uV
+     - 64 uV
+     - 59 uV
+     - 72 uV
      - extraction
      - make test, noise
    * - Primary before RGOOD, 10 us ramp, pin open and 50 pF
      - 0.2 V
      - 16 uV
-     - 14 uV
+     - 15 uV
      - 11 uV
      - extraction and schematic
      - make test, startcarrier
@@ -317,11 +317,11 @@ Layout means the drawn core itself. No figure comes from the loop model yet.
      - 1
      - extraction and schematic
      - make test, startcarrier
-   * - VREFI over its final value during start-up
+   * - VREFI over its final value during start-up, pin open and 50 pF
      - 1%
-     - 4.59% (unmet)
-     - 5.92% (unmet)
-     - 3.18% (unmet)
+     - 0.12%, 0.05%
+     - 0.22%, 1.64% (unmet)
+     - 0.13%, 0.06%
      - extraction and schematic
      - make test, startcarrier
    * - OUTP, OUTN and VAMP over VDD during start-up
@@ -333,23 +333,23 @@ Layout means the drawn core itself. No figure comes from the loop model yet.
      - make test, startcarrier
    * - Carrier within 0.05 V of its settled value
      - 24 us
-     - 17.8 us
-     - 22.8 us
-     - 13.8 us
+     - 18.3 us
+     - 23.8 us
+     - 16.8 us
      - extraction and schematic
      - make test, startcarrier
    * - Largest gate voltage of any MOS, start-up on 3.3 V
      - 3.3 V (out of reach)
-     - 3.606 V
+     - 3.605 V
      - 3.603 V
      - 3.606 V
      - extraction and schematic
      - make test, startcarrier
    * - Largest drain-source voltage of any MOS, start-up
      - 3.3 V (out of reach)
-     - 3.712 V
+     - 3.714 V
      - 3.742 V
-     - 3.631 V
+     - 3.630 V
      - extraction and schematic
      - make test, startcarrier
    * - Carrier peak, rail and SENSE at 3.6 V
@@ -370,7 +370,7 @@ Layout means the drawn core itself. No figure comes from the loop model yet.
      - 3.6 V (out of reach)
      - 3.913 V
      - 3.936 V
-     - 3.913 V
+     - 3.912 V
      - extraction and schematic
      - make test, highrail
    * - Largest drain-source voltage of any MOS at 3.6 V
@@ -384,7 +384,7 @@ Layout means the drawn core itself. No figure comes from the loop model yet.
      - 0.5%
      - 0.091%
      - 0.068%
-     - 0.153%
+     - 0.151%
      - extraction
      - make test, railsweep
    * - Lowest rail with RGOOD high
@@ -398,7 +398,7 @@ Layout means the drawn core itself. No figure comes from the loop model yet.
      - 1.0
      - 0.553
      - 0.632
-     - 0.511 (one case not measured)
+     - 0.511
      - extraction and schematic
      - make test, clockstop
    * - Carrier while the rail ramps and CLK starts 20 us late
@@ -415,21 +415,28 @@ Layout means the drawn core itself. No figure comes from the loop model yet.
      - 0.833 V
      - extraction and schematic
      - make test, latestart
+   * - Loop model's transfer gain against the transistors'
+     - 5%
+     - 2.07%
+     - 1.86%
+     - 2.16%
+     - model, extraction and schematic
+     - make test, model
    * - Area of the drawn core
      - none (stretch)
-     - 92,345 um2
+     - 93,589 um2
      -
      -
      - layout
      - make test, signoff/ovem_core.toml
 
-In that run the regulation bench and the carrier bench's second run had no figure at ss_cold, and one clock-stop
-case had none at ff_hot, because the whole circuit's operating point did not converge there. Those rows read "not
-measured". VREFI's overshoot during start-up is unmet at every corner in that run. Four rows are out of reach (see
+VREFI's overshoot during start-up is unmet at ss_cold with 50 pF on the pin, where the reference starts late in
+the ramp and the buffer slews into the pin. Four rows are out of reach (see
 Absolute maximum ratings) and are printed as unmet with their best figures. The rows whose limit is 1.0 give the
 highest of OUTP, OUTN and VAMP as a fraction of VDD.
 
-Three records were made outside CI, each from the extracted core with its own command. ``make mismatch300``
+Three records were made outside CI, each from the extracted core with its own command, on the drawing before
+its start-up devices and buses last changed, and not rerun since. ``make mismatch300``
 (300 samples at tt) gives a sigma over mean of 0.541%, a 3 sigma of 1.624%, a farthest sample 1.465% from the
 mean, and RGOOD high in all 300. ``make trim-mismatch`` (20 samples trimmed at 27 C, a core-level DC run with the
 modulator) stays within 0.15% at 27 C and within 0.25% at -40 C, but two samples at 125 C read -5.67% and -2.40%,
@@ -459,8 +466,7 @@ trim_curve runs named below. The scripts need matplotlib.
    Loop gain and phase of the error amplifier in its network, loaded by the modulator, by Tian's method with the
    probe between VEA and FB, from
    ``signoff sim signoff/ovem.toml loop_gain --corner tt -j 1 --out build/dev/sheet_loop_gain_tt``
-   (extraction). This run crosses over at 170 kHz with 71.8 deg of phase margin, against the table's 72.5 deg
-   from the sign-off run. Drawn by ``python3 doc/plot_loop_gain.py
+   (extraction). This run crosses over at 170 kHz with 71.8 deg of phase margin, as the sign-off run reads. Drawn by ``python3 doc/plot_loop_gain.py
    build/dev/sheet_loop_gain_tt/spec/loop_gain/tt``.
 
 .. figure:: startcarrier_tt.png
@@ -468,8 +474,7 @@ trim_curve runs named below. The scripts need matplotlib.
    Start-up with the clock running from the start, the rail ramped to 3.3 V in 10 us, code 16, 50 pF on VREF
    (case tt_cpin_5e-11), from ``signoff sim signoff/ovem.toml startcarrier --corner tt --out build/dev/p_sc_tt``
    (extraction and schematic). The primary is at rest until RGOOD rises at 18.3 us, and the carrier then runs at
-   0.68 V. This run reads VREFI 0.05% over its final value, against the table's 4.59% (unmet) from the sign-off
-   run. Drawn by ``python3 doc/plot_startcarrier.py build/dev/p_sc_tt/spec/startcarrier/tt_cpin_5e-11``.
+   0.68 V. This run and the sign-off run read VREFI 0.05% over its final value. Drawn by ``python3 doc/plot_startcarrier.py build/dev/p_sc_tt/spec/startcarrier/tt_cpin_5e-11``.
 
 .. figure:: trim_curve.png
 
@@ -593,4 +598,109 @@ What the primary side sees
 Loop model
 ----------
 
-The loop model's figures come from the model bench, which has not been run for this datasheet.
+The loop model (``model/ovem_model.py``) computes the transfer gain as G_t = (alpha G - (G - 1) S) A_f A_l, the
+set-point error after the 27 C trim as a sum of named terms, and the rail-referred noise, from block runs made
+at the same corner inside the model bench. Its figures below come from the model bench in one ``make test`` on a
+clean clone (``signoff sim signoff/ovem.toml model --corner CORNER`` repeats one corner). The block runs use the
+extracted core and the modulator's schematic, and the transistors' gain comes from one whole-circuit run on the
+extracted core through the model's predicted crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Divider ratio alpha
+     - 0.3187
+     - 0.3187
+     - 0.3187
+   * - Closed-loop gain G
+     - 30.93
+     - 30.98
+     - 30.71
+   * - Reference line sensitivity S
+     - 1.51 mV/V
+     - 1.19 mV/V
+     - 2.19 mV/V
+   * - Loaded follower gain A_f
+     - 0.779
+     - 0.781
+     - 0.773
+   * - Leg gain A_l
+     - 0.969
+     - 0.974
+     - 0.960
+   * - Transfer gain, model
+     - 7.409 V/V
+     - 7.480 V/V
+     - 7.219 V/V
+   * - Transfer gain, transistors
+     - 7.259 V/V
+     - 7.344 V/V
+     - 7.066 V/V
+   * - Model against transistors (model_gain, at most 5%)
+     - 2.07%
+     - 1.86%
+     - 2.16%
+   * - Predicted 0.7 V crossing, code 16
+     - 3.3027 V
+     - 3.3160 V
+     - 3.2814 V
+   * - Chosen code and set-point error after trim
+     - 16, +0.081%
+     - 13, -0.097%
+     - 17, -0.241%
+   * - Budget: half a trim step
+     - 0.119%
+     - 0.119%
+     - 0.120%
+   * - Budget: reference drift at the chosen code
+     - 0.126%
+     - 0.177%
+     - 0.116%
+   * - Budget: amplifier offset and finite gain
+     - 0.002%
+     - 0.002%
+     - 0.002%
+   * - Budget: network ratio
+     - 0.003%
+     - 0.003%
+     - 0.004%
+   * - Budget: follower gate-source drift
+     - 0.069%
+     - 0.067%
+     - 0.050%
+   * - Budget: leg drop
+     - 0.025%
+     - 0.025%
+     - 0.020%
+   * - Budget: linear sum, against 1.5%
+     - 0.345%
+     - 0.393%
+     - 0.311%
+   * - Rail-referred noise, reference term, 10 Hz to 100 kHz
+     - 204 uV
+     - 187 uV
+     - 228 uV
+   * - Rail-referred noise, amplifier term
+     - 83 uV
+     - 73 uV
+     - 97 uV
+   * - Rail-referred noise, total
+     - 220 uV
+     - 201 uV
+     - 247 uV
+
+Each budget term is the larger of its moves from 27 C to -40 C and to 125 C. The noise figures are estimates
+from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The model
+reads about 2% above the transistors at every corner because the clamp already draws current from VEA in the
+upper part of the carrier range, which the DC block runs do not see (design notes). The set-point error over -40 to 125 C and 3.0 to 3.6 V and the transfer curve over the whole rail range come
+from the model alone, in ``doc/model_setpoint.rst`` and ``doc/model_transfer.rst``. ``model/records.py`` printed
+both from the block figures of the model bench's tt run in that ``make test``, and ``make model-records``
+repeats them from a model bench run of its own. Over -40 to 125 C the model's set-point error after trim stays
+within about 0.13% at tt, whatever the supply from 3.0 to 3.6 V. Its transfer curve is a straight line clipped
+at zero and at the clamp's level, so it leaves out the compression that the carrier bench shows above the
+crossing (1.16 V at 2% above it, against about 1.19 V from the line).

@@ -198,3 +198,12 @@ Dwell not quite settled (open)
    With twice the carrier bench's 5.5 us dwell the crossing moved from 3.3035 V to 3.3027 V, -0.024% (``make
    dwell``, tt, extracted core), against the 0.02% aimed at. A longer dwell would cost CI time at every corner;
    not changed yet.
+
+Clamp inside the working range (open)
+   The model bench's modulator runs show the clamp drawing 4 to 14 uA from VEA with VAMP near 1.0 V, only 1% of
+   rail above the set point, and at ff_hot it loads VEA at DC with VAMP at 0.82 V. In a whole-circuit trial at tt
+   (the model bench's whole-circuit deck with INP and INN saved; the trial deck is not kept) the amplifier's input difference grew from 34 to
+   495 uV between 1% below and 1% above the crossing, against 33 to 52 uV in the core's DC run, and the transfer
+   curve flattened above the crossing (7.20 V/V there, 7.32 V/V below it). The clamp's dead zone
+   therefore overlaps the top of the 0.2 to 1.2 V carrier range. This is why the loop model reads about 2% above
+   the transistors at every corner. carrier_high is still met (1.164 V at tt), and the clamp is not changed yet.

@@ -179,8 +179,8 @@ Run time
 
 CPU time of the command benches in one ``make test`` on a clean clone with the extracted core (8 cores, each
 ngspice run on one thread), as the benches print it. The carrier bench makes two whole-circuit runs (17 us and
-28 us simulated), the regulation bench three (17 us, 22.5 us and 22.5 us). At ss_cold both stopped on an
-operating point that did not converge (see ``signoff/pending``), so they have no figure there.
+28 us simulated), the regulation bench three (17 us, 22.5 us and 22.5 us), and the model bench one of 17 us
+beside its block runs. Other benches ran at the same time on the same cores, so the figures vary from run to run.
 
 .. list-table::
    :header-rows: 1
@@ -190,15 +190,19 @@ operating point that did not converge (see ``signoff/pending``), so they have no
      - ss_cold
      - ff_hot
    * - carrier
-     - 1434 s
-     - stopped
-     - 1194 s
+     - 1375 s
+     - 2749 s
+     - 1270 s
    * - regulation
-     - 2123 s
-     - stopped
-     - 1865 s
+     - 1883 s
+     - 2661 s
+     - 2037 s
+   * - model
+     - 1141 s
+     - 1400 s
+     - 721 s
 
 On the extracted core a whole-circuit run costs about 30 s of CPU for each simulated microsecond, against 11 to
 16 s on the schematic core; ``layout/extracted.py`` took it down from about 80 s. The regulation bench's three
-runs are sequential, so one corner takes about 35 minutes of wall time and sets the length of the run: the
-whole ``make test`` took about an hour, against the 30 minutes that CI aims at.
+runs are sequential, so one corner takes up to about 45 minutes of wall time and sets the length of the run: the
+whole ``make test`` took about an hour and a half, against the 30 minutes that CI aims at.

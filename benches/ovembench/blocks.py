@@ -101,6 +101,7 @@ def core_deck(header, netlist, temperature, code, rail=circuit.SET_POINT, corner
     low, high, step = rail * (1 - STEP), rail * (1 + STEP), rail * STEP
     control = ["set num_threads=1", "option numdgt=12",
                f"dc vsense {low:.6f} {high:.6f} {step:.6f} vsupply {low:.6f} {high:.6f} {step:.6f}"]
+    # SENSE is the inner sweep
     for label, (sense, supply) in CORE_POINTS.items():
         index = 3 * (supply + 1) + sense + 1
         nodes = CORE_NODES | (SET_NODES if label == "set" else {})

@@ -37,45 +37,47 @@ otherwise. A blank cell is a corner that the row does not name.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Set-point error after trim | within 1.5% | 0.088% (code 16) | not measured (operating point) | -0.216% (code 17) | regulation |
-| Transfer gain | 7.22 to 7.98 (tt), 6.46 to 8.74 | 7.27 V/V | not measured (operating point) | 7.07 V/V | carrier |
-| Carrier peak at 3.3 V, code 16 | | 0.675 V | | 0.824 V | carrier |
-| 0.7 V crossing, code 16 | | 3.3029 V | | 3.2817 V | carrier |
-| Carrier 2% below and above the crossing | 0.2 and 1.2 V within 0.15 V | 0.224, 1.164 V | not measured | 0.237, 1.151 V | carrier |
-| Duty cycle at the primary | 49 to 51% | 49.96% | not measured | 49.95% | carrier |
-| Edge overshoot over the plateau, set point | 0.35 V | 0.268 V | not measured | 0.294 V | carrier |
-| VAMP swing, set point | 0.7 V | 0.464 V | not measured | 0.512 V | carrier |
+| Set-point error after trim | within 1.5% | 0.087% (code 16) | -0.086% (code 13) | -0.218% (code 17) | regulation |
+| Transfer gain | 7.22 to 7.98 (tt), 6.46 to 8.74 | 7.28 V/V | 7.36 V/V | 7.08 V/V | carrier |
+| Carrier peak at 3.3 V, code 16 | | 0.675 V | 0.573 V | 0.825 V | carrier |
+| 0.7 V crossing, code 16 | | 3.3029 V | 3.3164 V | 3.2816 V | carrier |
+| Carrier 2% below and above the crossing | 0.2 and 1.2 V within 0.15 V | 0.223, 1.164 V | 0.224, 1.167 V | 0.236, 1.151 V | carrier |
+| Duty cycle at the primary | 49 to 51% | 49.96% | 49.97% | 49.95% | carrier |
+| Edge overshoot over the plateau, set point | 0.35 V | 0.267 V | 0.233 V | 0.294 V | carrier |
+| VAMP swing, set point | 0.7 V | 0.461 V | 0.417 V | 0.510 V | carrier |
 | Supply current less the primary's net current | 0.5 mA at tt | 0.260 mA | | | carrier |
 | Reference drift, code 16, box method | 60 ppm/C at tt | 8.0 ppm/C | | | drift |
-| Reference drift after trim at 27 C | 40 ppm/C (stretch) | 8.5 ppm/C | | | drift_trimmed |
-| Reference spread, sigma over mean, 30 seeds | 0.667% | 0.503% | | | mismatch |
+| Reference drift after trim at 27 C | 40 ppm/C (stretch) | 8.0 ppm/C | | | drift_trimmed |
+| Reference spread, sigma over mean, 30 seeds | 0.667% | 0.481% | | | mismatch |
 | RGOOD high under mismatch, 30 seeds | every sample | 30 of 30 | | | mismatch |
-| Start-up error 50 us after 3.0 V, worse of 10 us and 1 ms ramps | 0.5% | 0.038% | 0.0004% | 0.055% | startup |
+| Start-up error 50 us after 3.0 V, worse of 10 us and 1 ms ramps | 0.5% | 0.031% | 0.0004% | 0.061% | startup |
 | Final VREF of the start-up bench | 1.0 to 1.07 V | 1.0333 V | 1.0351 V | 1.0292 V | startup |
-| Amplifier phase margin in its network, loaded | 55 deg | 72.5 deg | 73.1 deg | 72.4 deg | loop_gain |
-| Buffer phase margin, VREF pin open and at 50 pF | 55 deg | 82.9 deg | 85.9 deg | 79.5 deg | refbuf_loop |
-| Reference supply rejection, 1 Hz to 10 kHz | 40 dB (stretch) | 45.7 dB | 44.7 dB | 46.5 dB | psrr |
-| Reference line sensitivity | 2 mV/V | 1.48 mV/V | 1.70 mV/V | 1.64 mV/V | linesens |
-| Reference noise, 10 Hz to 100 kHz, estimate from .noise | none (stretch) | 66 uV | 60 uV | 74 uV | noise |
-| Primary before RGOOD, 10 us ramp, pin open and 50 pF | 0.2 V | 16 uV | 14 uV | 11 uV | startcarrier |
+| Amplifier phase margin in its network, loaded | 55 deg | 71.8 deg | 72.5 deg | 71.5 deg | loop_gain |
+| Buffer phase margin, VREF pin open and at 50 pF | 55 deg | 83.1 deg | 85.7 deg | 79.4 deg | refbuf_loop |
+| Reference supply rejection, 1 Hz to 10 kHz | 40 dB (stretch) | 47.7 dB | 46.7 dB | 48.3 dB | psrr |
+| Reference line sensitivity | 2 mV/V | 1.52 mV/V | 1.73 mV/V | 1.67 mV/V | linesens |
+| Reference noise, 10 Hz to 100 kHz, estimate from .noise | none (stretch) | 64 uV | 59 uV | 72 uV | noise |
+| Primary before RGOOD, 10 us ramp, pin open and 50 pF | 0.2 V | 16 uV | 15 uV | 11 uV | startcarrier |
 | RGOOD rises per start | exactly once | 1 | 1 | 1 | startcarrier |
-| VREFI over its final value during start-up | 1% | 4.59% (unmet) | 5.92% (unmet) | 3.18% (unmet) | startcarrier |
+| VREFI over its final value during start-up, pin open and 50 pF | 1% | 0.12%, 0.05% | 0.22%, 1.64% (unmet) | 0.13%, 0.06% | startcarrier |
 | OUTP, OUTN and VAMP over VDD during start-up | 0.05 V | 0 V | 0 V | 0 V | startcarrier |
-| Carrier within 0.05 V of its settled value | 24 us | 17.8 us | 22.8 us | 13.8 us | startcarrier |
-| Largest gate voltage of any MOS, start-up on 3.3 V | 3.3 V (out of reach) | 3.606 V | 3.603 V | 3.606 V | startcarrier |
-| Largest drain-source voltage of any MOS, start-up | 3.3 V (out of reach) | 3.712 V | 3.742 V | 3.631 V | startcarrier |
+| Carrier within 0.05 V of its settled value | 24 us | 18.3 us | 23.8 us | 16.8 us | startcarrier |
+| Largest gate voltage of any MOS, start-up on 3.3 V | 3.3 V (out of reach) | 3.605 V | 3.603 V | 3.606 V | startcarrier |
+| Largest drain-source voltage of any MOS, start-up | 3.3 V (out of reach) | 3.714 V | 3.742 V | 3.630 V | startcarrier |
 | Carrier peak, rail and SENSE at 3.6 V | 1.55 V | 1.276 V | 1.226 V | 1.350 V | highrail |
 | OUTP, OUTN and VAMP over VDD at 3.6 V | 1.0 | 0.500 | 0.492 | 0.504 | highrail |
-| Largest gate voltage of any MOS at 3.6 V | 3.6 V (out of reach) | 3.913 V | 3.936 V | 3.913 V | highrail |
+| Largest gate voltage of any MOS at 3.6 V | 3.6 V (out of reach) | 3.913 V | 3.936 V | 3.912 V | highrail |
 | Largest drain-source voltage of any MOS at 3.6 V | 3.6 V (out of reach) | 4.021 V | 4.056 V | 3.937 V | highrail |
-| VBG error where RGOOD is high, rail 1.0 to 3.3 V | 0.5% | 0.091% | 0.068% | 0.153% | railsweep |
+| VBG error where RGOOD is high, rail 1.0 to 3.3 V | 0.5% | 0.091% | 0.068% | 0.151% | railsweep |
 | Lowest rail with RGOOD high | 3.0 V | 2.84 V | 2.85 V | 2.83 V | railsweep |
-| OUTP, OUTN and VAMP over VDD, clock stopped 1.1 to 10 us, both phases, plus 2% and full scale | 1.0 | 0.553 | 0.632 | 0.511 (one case not measured) | clockstop |
+| OUTP, OUTN and VAMP over VDD, clock stopped 1.1 to 10 us, both phases, plus 2% and full scale | 1.0 | 0.553 | 0.632 | 0.511 | clockstop |
 | Carrier while the rail ramps and CLK starts 20 us late | 0.2 V | 16 uV | 14 uV | 12 uV | latestart |
 | Running carrier 4 to 6 us after the late clock | 0.2 to 1.2 V | 0.686 V | 0.592 V | 0.833 V | latestart |
-| Area of the drawn core | none (stretch) | 92,345 um2 | | | ovem_core layout |
+| Loop model's transfer gain against the transistors' | 5% | 2.07% | 1.86% | 2.16% | model |
+| Area of the drawn core | none (stretch) | 93,589 um2 | | | ovem_core layout |
 
-Records made outside CI, each with its command, from the extracted core: `doc/mismatch300.rst` (300 samples at
+Records made outside CI, each with its command, from the extracted core (mismatch300, trim-mismatch and dwell
+on the drawing before its start-up devices and buses last changed, not rerun since): `doc/mismatch300.rst` (300 samples at
 tt: sigma over mean 0.541%, 3 sigma 1.624%, farthest sample 1.465% from the mean, RGOOD high in all 300) and
 `doc/trim_mismatch.rst` (20 samples trimmed at 27 C, a core-level DC run with the modulator: within 0.15% at
 27 C and within 0.25% at -40 C, but two samples at 125 C read -5.67% and -2.40%, which is not explained yet).
@@ -90,6 +92,10 @@ The carrier and regulation benches move the rail through the set point at every 
 the supply and the sensed input. The chosen trim codes are those of the regulation bench at 27 C for each process
 corner. The loop model (`model/ovem_model.py`) takes its parameters from block runs inside the model bench at each
 corner and is compared there with one short whole-circuit run on the transfer gain (model_gain).
+Its records, the set-point error
+after trim over -40 to 125 C and 3.0 to 3.6 V and the transfer curve, are in `doc/model_setpoint.rst` and
+`doc/model_transfer.rst` (printed by `model/records.py` from the model bench's tt run in `make test`; `make
+model-records` repeats them), and its figures at each corner are in `doc/datasheet.rst`.
 
 Four rows are out of reach and printed as unmet (their three attempts are in `signoff/ovem.toml`): no MOS may
 see more than the rail, at 3.3 V during start-up and at 3.6 V. Clock and gate edges of 2 ns lift logic nodes 0.1
@@ -159,6 +165,7 @@ couplings under 1 fF moved to ground at both nets, so that every net keeps its t
 | `make mismatch300` | the spread bench with 300 samples at tt, into `doc/mismatch300.rst` (outside CI) |
 | `make trim-mismatch` | the set point after the 27 C trim under mismatch, 20 samples, into `doc/trim_mismatch.rst` (outside CI) |
 | `make dwell` | the carrier bench's search run at its dwell and at twice it, into `doc/dwell.rst` (outside CI) |
+| `make model-records` | the model bench at tt, and the loop model's set-point and transfer records into `doc/model_setpoint.rst` and `doc/model_transfer.rst` (outside CI) |
 
 `make test` needs `signoff`, the project's sign-off command, with ngspice 45, KLayout's Python module and the IHP
 SG13G2 kit under `$PDK_ROOT`. Only a verdict of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
