@@ -207,3 +207,10 @@ Clamp inside the working range (open)
    curve flattened above the crossing (7.20 V/V there, 7.32 V/V below it). The clamp's dead zone
    therefore overlaps the top of the 0.2 to 1.2 V carrier range. This is why the loop model reads about 2% above
    the transistors at every corner. carrier_high is still met (1.164 V at tt), and the clamp is not changed yet.
+
+Fault builds collided in the kit's PCell library
+   With two planted faults that rebuild the drawing, ``make test`` ran both builds at once, and one stopped on
+   importing the kit's PCell library: it writes preprocessed modules under fixed names in the temporary folder
+   and deletes them, so the other build's file was gone. layout/ovem_core.py now imports it with a temporary
+   folder of its own. Three drawings started together then all finished, and the extracted netlist came out
+   byte-identical; the whole of ``make test`` was not rerun after this change.

@@ -2,13 +2,20 @@ import math
 import os
 import re
 import sys
+import tempfile
 
 PDK = os.environ["PDK_ROOT"]
 sys.path.insert(0, PDK + "/ihp-sg13g2/libs.tech/klayout/python")
 sys.path.insert(0, PDK + "/ihp-sg13g2/libs.tech/klayout/python/pycell4klayout-api/source/python")
 
 import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+
+# The kit's PCell library writes its preprocessed modules under fixed names in the temporary folder and
+# deletes them, so two drawings started at once break each other; each run takes a folder of its own.
+with tempfile.TemporaryDirectory(prefix="ovem_pycell_") as folder:
+    tempfile.tempdir = folder
+    import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+    tempfile.tempdir = None
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "build", "gds", "ovem_core.gds")
