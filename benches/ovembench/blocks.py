@@ -2,7 +2,6 @@
 import math
 import os
 import re
-import subprocess
 from pathlib import Path
 
 from . import circuit, measure
@@ -38,20 +37,10 @@ def trim_lines(code, high):
 
 def run_deck(folder, name, text):
     """One ngspice batch run in folder; its log, or BlockError when ngspice fails or reports an error."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"OMP_NUM_THREADS": "1"})
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise BlockError(f"ngspice exited {done.returncode} on {path}")
-    error = circuit.ERRORS.search(log)
-    if error:
-        raise BlockError(f"ngspice reported an error on {path}: {error.group(0).strip()}")
-    return log
+    try:
+        return circuit.batch(folder, name, text)
+    except circuit.RunError as error:
+        raise BlockError(str(error)) from error
 
 
 def read_printed(log, names):

@@ -124,14 +124,12 @@ wrdata ovem_run.txt vpri vrail irail ipri vamp
     return text, levels
 
 
-def run(folder, name, text, columns=COLUMNS):
+def batch(folder, name, text):
+    """One ngspice batch run of text as folder/name.sp; its log, or RunError when ngspice fails or reports an error."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(text)
-    output = folder / "ovem_run.txt"
-    if output.exists():
-        output.unlink()
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
                           env=os.environ | {"OMP_NUM_THREADS": "1"})
     log = done.stdout + done.stderr
@@ -140,6 +138,16 @@ def run(folder, name, text, columns=COLUMNS):
         raise RunError(f"ngspice exited {done.returncode} on {path}")
     if ERRORS.search(log):
         raise RunError(f"ngspice reported an error on {path}: {ERRORS.search(log).group(0).strip()}")
+    return log
+
+
+def run(folder, name, text, columns=COLUMNS):
+    folder = Path(folder)
+    output = folder / "ovem_run.txt"
+    if output.exists():
+        output.unlink()
+    log = batch(folder, name, text)
+    path = folder / f"{name}.sp"
     if not output.exists():
         raise RunError(f"ngspice wrote no data for {path}")
     final = folder / f"{name}.txt"
