@@ -428,7 +428,7 @@ Layout means the drawn core itself. The loop model's figures are in their own se
      -
      -
      - layout
-     - make test, signoff/ovem_core.toml
+     - signoff run signoff/ovem_core.toml, outside make test
 
 VREFI's overshoot during start-up is unmet at ss_cold with 50 pF on the pin, where the reference starts late in
 the ramp and the buffer slews into the pin. Four rows are out of reach (see

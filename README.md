@@ -74,7 +74,7 @@ otherwise. A blank cell is a corner that the row does not name.
 | Carrier while the rail ramps and CLK starts 20 us late | 0.2 V | 16 uV | 14 uV | 12 uV | latestart |
 | Running carrier 4 to 6 us after the late clock | 0.2 to 1.2 V | 0.686 V | 0.592 V | 0.833 V | latestart |
 | Loop model's transfer gain against the transistors' | 5% | 2.07% | 1.86% | 2.16% | model |
-| Area of the drawn core | none (stretch) | 93,589 um2 | | | ovem_core layout |
+| Area of the drawn core | none (stretch) | 93,589 um2 (`signoff run signoff/ovem_core.toml` outside `make test`) | | | ovem_core layout |
 
 Records made outside CI, each with its command, from the extracted core (mismatch300, trim-mismatch and dwell
 on the drawing before its start-up devices and buses last changed, not rerun since): `doc/mismatch300.rst` (300 samples at
