@@ -42,8 +42,11 @@ XNsink31 VAMP NBIAS VSS VSS sg13_hv_nmos w=4u l=4u
 
 * reservoir for the edge current
 * each edge charges the secondary load capacitance through the leakage inductance; fed from the
-* follower alone, the primary voltage rings back through zero a few ns after the edge
-XCamp VAMP VSS cap_cmim w=115u l=115u $ 20 pF, keeps the ringing 0.15 V clear of zero
+* follower alone, the primary voltage rings back through zero a few ns after the edge. The current
+* that the leakage returns after the edge lifts VAMP, and the primary's overshoot with it, while the
+* follower can only source.
+XCamp1 VAMP VSS cap_cmim w=115u l=115u $ 40 pF in two, keeps the ringing clear of zero and the edge overshoot near 0.2 V
+XCamp2 VAMP VSS cap_cmim w=115u l=115u
 
 * leg gate drivers
 * each nor2 turns its switch on through two series pmos and off through one nmos, so a switch

@@ -29,22 +29,21 @@ XNL2c D2 D1 VSS VSS sg13_hv_nmos w=5u l=15u ng=1
 XNL2d D2 D1 VSS VSS sg13_hv_nmos w=5u l=15u ng=1
 
 * second stage
-XNO1 OUT D2 VSS VSS sg13_hv_nmos w=10u l=6u ng=2 $ fifteen times the load W/L for fifteen times its current, short to keep D2 light
-XNO2 OUT D2 VSS VSS sg13_hv_nmos w=10u l=6u ng=2
-XNO3 OUT D2 VSS VSS sg13_hv_nmos w=10u l=6u ng=2
-XPO1 OUT PB VDD VDD sg13_hv_pmos w=50u l=5u ng=5 $ fifteen units, 37.5 uA, charge the pin through XRpin without slewing
-XPO2 OUT PB VDD VDD sg13_hv_pmos w=50u l=5u ng=5
-XPO3 OUT PB VDD VDD sg13_hv_pmos w=50u l=5u ng=5
+XNO1 OUT D2 VSS VSS sg13_hv_nmos w=12u l=6u ng=2 $ twelve times a load unit's W/L for twelve times its current, short to keep D2 light
+XNO2 OUT D2 VSS VSS sg13_hv_nmos w=12u l=6u ng=2
+XPO1 OUT PB VDD VDD sg13_hv_pmos w=40u l=5u ng=4 $ twelve units, 30 uA, charge the pin through XRpin in about 2 us
+XPO2 OUT PB VDD VDD sg13_hv_pmos w=40u l=5u ng=4
+XPO3 OUT PB VDD VDD sg13_hv_pmos w=40u l=5u ng=4
 
 * slew floor
 * While VREFI slews up at start-up, D2 would fall to ground and take a microsecond to come back,
-* so VREFI overshot by 15 to 20 %. XNK holds D2 near 0.65 V, below the level of XNO, and is off in operation.
+* so VREFI overshot by 15 to 20 %. XNK holds D2 just below the level of XNO and is off in operation.
 XPK KG PB VDD VDD sg13_hv_pmos w=10u l=5u ng=1 $ 2.5 uA unit
 XNKD KG KG KR VSS sg13_hv_nmos w=10u l=2u ng=1 $ same as XNK
-XNKR KR KR VSS VSS sg13_hv_nmos w=20u l=6u ng=2 $ a tenth of the current density of XNO, about 0.27 V lower
+XNKR KR KR VSS VSS sg13_hv_nmos w=10u l=6u ng=1 $ a fifth of the current density of XNO
 XNK VDD KG D2 VSS sg13_hv_nmos w=10u l=2u ng=1 $ clamp
 
 * miller compensation
 XRZ D2 DZ VSS rppd w=1u l=160u $ 41 kOhm, above 1/gm of the second stage so the zero leads
-XCC DZ OUT cap_cmim w=32u l=32u $ 1.5 pF, short slew recovery at D2 with the 37.5 uA second stage
+XCC DZ OUT cap_cmim w=32u l=32u $ 1.5 pF, short slew recovery at D2
 .ends ovem_refbuf

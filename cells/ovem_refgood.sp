@@ -56,13 +56,13 @@ XLB OBB PBR VDD VDD sg13_hv_pmos w=2u l=5u ng=1
 XGC OCB OC VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1
 XLC OCB PBR VDD VDD sg13_hv_pmos w=2u l=5u ng=1
 
-* qualification timer, about 6 us from the last clear to the trip point
+* qualification timer, 4.5 us at ff_hot to 10 us at ss_cold from the last clear to the trip point
 XQP QC PBR VDD VDD sg13_hv_pmos w=2u l=5u ng=1 $ 0.5 uA charge
 XQNa QC OAB VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 $ any one clears it in a few ns
 XQNb QC OBB VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1
 XQNc QC OCB VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1
 XQNd QC YB VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1
-XQCAP QC VSS cap_cmim w=36.5u l=36.5u $ 2 pF
+XQCAP QC VSS cap_cmim w=31.6u l=31.6u $ 1.5 pF
 
 * schmitt trigger and output
 XTP1 TP QC VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1

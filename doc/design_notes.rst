@@ -69,6 +69,16 @@ Splitter skew and leg overlap
    The two-inverter path ran 40 ps behind the three-inverter path, and one leg overlapped by 80 ps. The PH1 path's
    first stage was widened and the low-side pull-ups cut, so no leg has both switches on at any corner.
 
+Edge overshoot at ff_cold
+   make crossings read an edge overshoot of 0.360 V at ff_cold (-40 C, 3.6 V) against 0.35 V. In a trial of the
+   clock path and modulator on the bench transformer at ff_cold (VEA held near the set point; the deck is not
+   kept) the primary's highest point followed VAMP's: after each edge the leakage inductance returns its current
+   through the high side into VAMP, which only the 80 uA sink can take back, so VAMP rose from 0.46 to 0.98 V.
+   Slower high-side gate drive changed nothing (0.312 V before, 0.312 V after). A 38 Ohm resistor in series
+   with each output cut the overshoot to 0.242 V but lowered the carrier by 1.1%, which function_tt (7.28 V/V
+   at tt against 7.22) cannot spare, and 38 Ohm in series with XCamp left 0.304 V. Doubling XCamp to 40 pF
+   took it to 0.197 V, with the carrier 0.3% higher and VAMP's swing from 0.52 to 0.36 V.
+
 Whole circuit
 -------------
 
@@ -167,7 +177,34 @@ Reference overshoot at start-up on the extracted core
    startcarrier on the extracted core then reads 0.12% (pin open) and 0.05% (50 pF) at tt, and 0.22% and 1.64%
    at ss_cold, where the rail ramps to 3.3 V and the reference starts only at about 2.9 V, so VREFI rises by
    1 V in about 1.5 us and the buffer slews into the pin's 20 kOhm and 50 pF. A buffer output stage a third
-   larger made it worse in the core trial (2.78% against 2.05%), and vrefi_overshoot stays open at ss_cold.
+   larger made it worse in the core trial (2.78% against 2.05%), and vrefi_overshoot stayed open at ss_cold.
+
+Buffer overshoot at ss_cold with 50 pF
+   In a core start-up trial at ss_cold (10 us ramp, 50 pF, extracted core; the deck is not kept) the buffer is
+   dead until the rail reaches about 2.7 V, while VBG is already near 0.96 V. VREFI then rises by 1 V in 1.7 us,
+   with the output stage's pull-up feeding the pin and D2 held on the slew floor, and ends 16 mV above VBG
+   (2.04% over the final value). With the pin open there is no overshoot, so the pin's current at the end of the
+   slew is the cause: D2 has to climb from the floor to the level at which the second stage takes the pull-up's
+   current back from the pin. Trials on the extracted netlist:
+
+   ========================================================  ===========  ============
+   change                                                    overshoot    RGOOD rises
+   ========================================================  ===========  ============
+   none                                                      2.04%        23.2 us
+   floor at a fifth of XNO's current density, not a tenth    0.71%        23.5 us
+   that, and 25 uA output stage (XNO scaled with it)         0.33%        24.3 us
+   floor at four times the density                           0.00%        (offset)
+   floor at a fifth, 30 uA output stage (XNO scaled)         0.33%        23.7 us
+   ========================================================  ===========  ============
+
+   The floor at four times the density stays on in operation and moves VREFI by 0.6 mV. The floor now sits at
+   a fifth of XNO's density and the output stage takes 30 uA; XNO keeps its ratio to the mirror load, so the
+   first stage has no systematic offset. A whole-circuit startcarrier run at ss_cold with the 25 uA stage read
+   0.44% with 50 pF but RGOOD at 25.1 us, past start_settled's 24 us: the qualification timer, 2 pF charged by
+   0.5 uA to the Schmitt trigger's upper edge, took 13 us at ss_cold. Its capacitor is now 1.5 pF, and the timer
+   runs 4.5 us at ff_hot, 6.8 us at tt and 10.4 us at ss_cold in the same trials. ``signoff sim signoff/ovem.toml
+   startcarrier --corner ss_cold`` on the extracted core then read VREFI's overshoot as 0.12% (pin open) and
+   0.37% (50 pF), with RGOOD and the settled carrier at 20.1 and 21.7 us.
 
 Operating point of the whole circuit at the corners
    On the extracted core three whole-circuit runs of ``make test`` stopped or went wrong at their operating

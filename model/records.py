@@ -8,15 +8,12 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import ovem_model as model
+from ovembench.records import RecordError, figure_items
 from record import table
 
 BLOCKS = re.compile(r"^blocks at (\S+) C, code (\d+): (.*)$")
 FIGURE = re.compile(r"^([a-z_]+) = (\S+)$")
 SUPPLIES = [3.0, 3.3, 3.6]
-
-
-class RecordError(ValueError):
-    pass
 
 
 def read_log(text):
@@ -25,15 +22,7 @@ def read_log(text):
     for line in text.splitlines():
         match = BLOCKS.match(line)
         if match:
-            values = {}
-            for item in match.group(3).split():
-                name, equals, value = item.partition("=")
-                try:
-                    if not equals:
-                        raise ValueError(item)
-                    values[name] = float(value)
-                except ValueError as error:
-                    raise RecordError(f"'{item}' in the blocks at {match.group(1)} C is not a figure") from error
+            values = figure_items(match.group(3).split(), f"blocks at {match.group(1)} C")
             try:
                 blocks = model.blocks(values)
             except model.ModelError as error:

@@ -57,6 +57,20 @@ def row_verdicts(text):
     return verdicts
 
 
+def figure_items(items, where):
+    """{name: value} from 'name=value' items; where names their line in the message."""
+    figures = {}
+    for item in items:
+        name, equals, value = item.partition("=")
+        try:
+            if not equals:
+                raise ValueError(item)
+            figures[name] = float(value)
+        except ValueError as error:
+            raise RecordError(f"{where}: '{item}' is not a figure") from error
+    return figures
+
+
 def run_figures(text, bench):
     """{corner: {figure: value}} from the lines that signoff sim printed for bench."""
     runs = {}
@@ -64,16 +78,7 @@ def run_figures(text, bench):
         match = RUN.match(line)
         if not match or match.group(1) != bench:
             continue
-        figures = {}
-        for item in match.group(3).split(", "):
-            name, equals, value = item.partition("=")
-            try:
-                if not equals:
-                    raise ValueError(item)
-                figures[name] = float(value)
-            except ValueError as error:
-                raise RecordError(f"{bench} {match.group(2)}: '{item}' is not a figure") from error
-        runs[match.group(2)] = figures
+        runs[match.group(2)] = figure_items(match.group(3).split(", "), f"{bench} {match.group(2)}")
     if not runs:
         raise RecordError(f"the log holds no figures of {bench}")
     return runs
