@@ -40,7 +40,7 @@ Xtransformer outp outn secp secn bench_transformer
 
 .control
 * a failed operating point falls back to a transient one, which must outlast the reference-good timer
-optran 1 1 1 10n 40u 0
+optran 0 1 1 10n 40u 0
 save v(outp) v(outn) v(vdd) v(xdut.xmodulator.vamp) v(phaseflag)
 tran 2n 25.8u 0 5n
 

@@ -218,6 +218,13 @@ Operating point of the whole circuit at the corners
    core (before the start-up change above): regulation at ss_cold reads -0.078% (code 13), and clockstop at
    ff_hot, phase 0, full scale 0.511.
 
+   After the buffer and timer change, ``make crossings`` stopped twice in the carrier bench's second run:
+   at ss_hot the operating point failed (dynamic and true gmin stepping, source stepping and the transient
+   fallback, 'timestep too small' on a bandgap npn), and at ss_bcs the transient stopped at 18.8 us with
+   'timestep too small' on the same npn. The direct newton step is what spoils the start: the same two decks
+   with ``optran 0 1 1 10n 40u 0`` (no direct step, as the modulator bench's ``noopiter``) reached the operating
+   point by dynamic gmin stepping, with RGOOD high, and ran to the end. The whole-circuit decks now skip it.
+
 PTAT fault lost with the drawing
    Once the rows simulated the extracted core, the planted fault that draws the PTAT resistor in rhigh changed
    only the schematic, and signoff refused the old extraction as not this cell's (``make test``). The fault now
@@ -225,11 +232,12 @@ PTAT fault lost with the drawing
    whatever its model; it takes the PCell from the model now. drift then reads 1197 ppm/C on the patched copy
    (tt).
 
-Trim under mismatch at 125 C (open)
-   In ``make trim-mismatch`` (20 samples, extracted core, core-level DC run) every sample lands within 0.15% at
-   27 C and 0.25% at -40 C, but samples 6 and 12 read -5.67% and -2.40% at 125 C. The regulation bench at
-   ff_hot, without mismatch, reads -0.216%. The cause is not found yet; the DC sweep's crossing at 125 C has not
-   been checked against a transient run of those samples.
+Trim under mismatch at 125 C
+   In ``make trim-mismatch`` (20 samples, extracted core, core-level DC run) every sample landed within 0.15% at
+   27 C and 0.25% at -40 C, but samples 6 and 12 read -5.67% and -2.40% at 125 C. After the buffer's floor,
+   output stage and the reference-good timer changed (Buffer overshoot at ss_cold with 50 pF), the same command
+   on the new drawing gives every sample within 0.12% at 27 C, 0.23% at -40 C and 0.40% at 125 C
+   (doc/trim_mismatch.rst). The outliers were not traced to a cause before the change; no run since shows them.
 
 Dwell not quite settled (open)
    With twice the carrier bench's 5.5 us dwell the crossing moved from 3.3035 V to 3.3027 V, -0.024% (``make

@@ -17,8 +17,9 @@ MEASURE = 2.5e-6
 EDGE = 0.2e-6
 # An operating point that fails falls back to a transient one, 10 us long by default, which stops the
 # reference-good timer part-way with RGOOD low; 40 us lets it trip as the true operating point has it.
-# Its default 100 ns step failed on the bipolars at ss.
-OPTRAN = "optran 1 1 1 10n 40u 0"
+# Its default 100 ns step failed on the bipolars at ss. The direct newton step is skipped: at ss_hot it
+# left a state from which gmin stepping, source stepping and the transient all failed.
+OPTRAN = "optran 0 1 1 10n 40u 0"
 COLUMNS = ["time", "vpri", "vrail", "irail", "ipri", "vamp"]
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
                     r"unable to open|undefined parameter|could not find", re.I | re.M)
