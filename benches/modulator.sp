@@ -16,8 +16,8 @@ Vunit unit 0 pulse(0 1 5n 2n 2n 123n 250n)
 Bclock clocksource 0 v=v(vdd)*v(unit)
 Rclock clocksource clk 100
 
-* reference good shortly after the start
-Vrgood rgoodsource 0 pwl(0 0 0.3u 0 0.5u {vdd})
+* reference good with a 2 ns edge, as the reference-good detector's output gives it
+Vrgood rgoodsource 0 pwl(0 0 0.4u 0 0.402u {vdd})
 Rrgood rgoodsource rgood 10k
 
 * bias diode of the bandgap's kind

@@ -79,6 +79,12 @@ Edge overshoot at ff_cold
    at tt against 7.22) cannot spare, and 38 Ohm in series with XCamp left 0.304 V. Doubling XCamp to 40 pF
    took it to 0.197 V, with the carrier 0.3% higher and VAMP's swing from 0.52 to 0.36 V.
 
+Modulator run stopped while RGOOD rose
+   With the 40 pF reservoir the model bench's modulator run at tt and -40 C stopped at 0.33 us with 'timestep
+   too small' on clk (``make test``), as the modulator bench had at ff_cold before. Both decks raised RGOOD
+   through a 200 ns ramp while the clock ran, slower than the reference-good detector's output ever is. With
+   a 2 ns edge at 0.4 us (or at 0.2 us) the same deck ran to the end; both decks now use it.
+
 Whole circuit
 -------------
 
@@ -241,8 +247,9 @@ Trim under mismatch at 125 C
 
 Dwell not quite settled (open)
    With twice the carrier bench's 5.5 us dwell the crossing moved from 3.3035 V to 3.3027 V, -0.024% (``make
-   dwell``, tt, extracted core), against the 0.02% aimed at. A longer dwell would cost CI time at every corner;
-   not changed yet.
+   dwell``, tt, extracted core), against the 0.02% aimed at. On the drawing with the new buffer, timer and
+   reservoir it moved from 3.3031 V to 3.3024 V, -0.021% (doc/dwell.rst). A longer dwell would cost CI time at
+   every corner; not changed yet.
 
 Clamp inside the working range (open)
    The model bench's modulator runs show the clamp drawing 4 to 14 uA from VEA with VAMP near 1.0 V, only 1% of

@@ -265,8 +265,9 @@ Vunit unit 0 pulse(0 1 0.3u 2n 2n 123n 250n)
 Bclock clocksource 0 v=v(vdd)*v(unit)
 Rclock clocksource clk 100
 
-* reference good shortly after the start
-Vrgood rgoodsource 0 pwl(0 0 0.3u 0 0.5u {rail:.6f})
+* reference good with a 2 ns edge, as the reference-good detector's output gives it; a 200 ns ramp
+* stopped the run at tt and -40 C with 'timestep too small' on clk
+Vrgood rgoodsource 0 pwl(0 0 0.4u 0 0.402u {rail:.6f})
 Rrgood rgoodsource rgood 10k
 
 * bias and reference pin held at the core's operating point at this temperature

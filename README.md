@@ -106,10 +106,6 @@ high side's gate is at VDD. At the top of the specification's range, 3.6 V, ever
 (SG13G2 Process Specification, sections 2.4 and 2.5); every sg13_hv_nmos is at L 0.6 um or more and every
 sg13_hv_pmos at 0.5 um or more.
 
-VREFI's start-up overshoot is unmet at ss_cold with 50 pF on the pin (see `signoff/pending`). There the rail
-ramps to 3.3 V at -40 C, the reference starts only near 2.9 V, and the buffer slews into the pin's 20 kOhm and
-50 pF. The design notes give the causes found on the extracted core and the attempts made.
-
 Planted faults are [[fault]] entries that signoff applies to a copy of the project and must see caught.
 
 | Fault | Patch | Caught by |
