@@ -165,37 +165,37 @@ Layout means the drawn core itself. The loop model's figures are in their own se
      - Run
    * - Set-point error after trim
      - within 1.5%
-     - 0.087% (code 16)
-     - -0.086% (code 13)
-     - -0.218% (code 17)
+     - 0.073% (code 16)
+     - -0.099% (code 13)
+     - -0.234% (code 17)
      - extraction and schematic
      - make test, regulation
    * - Transfer gain
      - 7.22 to 7.98 (tt), 6.46 to 8.74
-     - 7.28 V/V
-     - 7.36 V/V
-     - 7.08 V/V
+     - 7.32 V/V
+     - 7.44 V/V
+     - 7.12 V/V
      - extraction and schematic
      - make test, carrier
    * - Carrier peak at 3.3 V, code 16
      -
-     - 0.675 V
-     - 0.573 V
-     - 0.825 V
+     - 0.678 V
+     - 0.576 V
+     - 0.829 V
      - extraction and schematic
      - make test, carrier
    * - 0.7 V crossing, code 16
      -
-     - 3.3029 V
-     - 3.3164 V
-     - 3.2816 V
+     - 3.3025 V
+     - 3.3160 V
+     - 3.2812 V
      - extraction and schematic
      - make test, carrier
    * - Carrier 2% below and above the crossing
      - 0.2 and 1.2 V within 0.15 V
-     - 0.223, 1.164 V
-     - 0.224, 1.167 V
-     - 0.236, 1.151 V
+     - 0.222, 1.168 V
+     - 0.222, 1.172 V
+     - 0.235, 1.153 V
      - extraction and schematic
      - make test, carrier
    * - Duty cycle at the primary
@@ -207,21 +207,21 @@ Layout means the drawn core itself. The loop model's figures are in their own se
      - make test, carrier
    * - Edge overshoot over the plateau, set point
      - 0.35 V
-     - 0.267 V
-     - 0.233 V
-     - 0.294 V
+     - 0.192 V
+     - 0.157 V
+     - 0.229 V
      - extraction and schematic
      - make test, carrier
    * - VAMP swing, set point
      - 0.7 V
-     - 0.461 V
-     - 0.417 V
-     - 0.510 V
+     - 0.323 V
+     - 0.286 V
+     - 0.371 V
      - extraction and schematic
      - make test, carrier
    * - Supply current less the primary's net current
      - 0.5 mA at tt
-     - 0.260 mA
+     - 0.253 mA
      -
      -
      - extraction and schematic
@@ -242,7 +242,7 @@ Layout means the drawn core itself. The loop model's figures are in their own se
      - make test, drift_trimmed
    * - Reference spread, sigma over mean, 30 seeds
      - 0.667%
-     - 0.481%
+     - 0.570%
      -
      -
      - extraction
@@ -256,30 +256,30 @@ Layout means the drawn core itself. The loop model's figures are in their own se
      - make test, mismatch
    * - Start-up error 50 us after 3.0 V, worse of 10 us and 1 ms ramps
      - 0.5%
-     - 0.031%
-     - 0.0004%
-     - 0.061%
+     - 0.029%
+     - 0.00019%
+     - 0.062%
      - extraction
      - make test, startup
    * - Final VREF of the start-up bench
      - 1.0 to 1.07 V
-     - 1.0333 V
+     - 1.0332 V
      - 1.0351 V
      - 1.0292 V
      - extraction
      - make test, startup
    * - Amplifier phase margin in its network, loaded
      - 55 deg
-     - 71.8 deg
-     - 72.5 deg
-     - 71.5 deg
+     - 71.9 deg
+     - 72.6 deg
+     - 71.7 deg
      - extraction
      - make test, loop_gain
    * - Buffer phase margin, VREF pin open and at 50 pF
      - 55 deg
      - 83.1 deg
      - 85.7 deg
-     - 79.4 deg
+     - 78.9 deg
      - extraction
      - make test, refbuf_loop
    * - Reference supply rejection, 1 Hz to 10 kHz
@@ -293,7 +293,7 @@ Layout means the drawn core itself. The loop model's figures are in their own se
      - 2 mV/V
      - 1.52 mV/V
      - 1.73 mV/V
-     - 1.67 mV/V
+     - 1.64 mV/V
      - extraction and schematic
      - make test, linesens
    * - Reference noise, 10 Hz to 100 kHz, estimate from .noise
@@ -306,7 +306,7 @@ Layout means the drawn core itself. The loop model's figures are in their own se
    * - Primary before RGOOD, 10 us ramp, pin open and 50 pF
      - 0.2 V
      - 16 uV
-     - 15 uV
+     - 14 uV
      - 11 uV
      - extraction and schematic
      - make test, startcarrier
@@ -314,14 +314,14 @@ Layout means the drawn core itself. The loop model's figures are in their own se
      - exactly once
      - 1
      - 1
-     - 1
+     - 2 (unmet)
      - extraction and schematic
      - make test, startcarrier
    * - VREFI over its final value during start-up, pin open and 50 pF
      - 1%
-     - 0.12%, 0.05%
-     - 0.22%, 1.64% (unmet)
-     - 0.13%, 0.06%
+     - 0.09, 0.07%
+     - 0.12, 0.37%
+     - 0.12, 0.05%
      - extraction and schematic
      - make test, startcarrier
    * - OUTP, OUTN and VAMP over VDD during start-up
@@ -333,14 +333,14 @@ Layout means the drawn core itself. The loop model's figures are in their own se
      - make test, startcarrier
    * - Carrier within 0.05 V of its settled value
      - 24 us
-     - 18.3 us
-     - 23.8 us
-     - 16.8 us
+     - 17.0 us
+     - 21.7 us
+     - 16.5 us
      - extraction and schematic
      - make test, startcarrier
    * - Largest gate voltage of any MOS, start-up on 3.3 V
      - 3.3 V (out of reach)
-     - 3.605 V
+     - 3.606 V
      - 3.603 V
      - 3.606 V
      - extraction and schematic
@@ -349,33 +349,33 @@ Layout means the drawn core itself. The loop model's figures are in their own se
      - 3.3 V (out of reach)
      - 3.714 V
      - 3.742 V
-     - 3.630 V
+     - 3.631 V
      - extraction and schematic
      - make test, startcarrier
    * - Carrier peak, rail and SENSE at 3.6 V
      - 1.55 V
-     - 1.276 V
-     - 1.226 V
-     - 1.350 V
+     - 1.296 V
+     - 1.250 V
+     - 1.364 V
      - extraction and schematic
      - make test, highrail
    * - OUTP, OUTN and VAMP over VDD at 3.6 V
      - 1.0
-     - 0.500
-     - 0.492
-     - 0.504
+     - 0.450
+     - 0.436
+     - 0.464
      - extraction and schematic
      - make test, highrail
    * - Largest gate voltage of any MOS at 3.6 V
      - 3.6 V (out of reach)
      - 3.913 V
      - 3.936 V
-     - 3.912 V
+     - 3.913 V
      - extraction and schematic
      - make test, highrail
    * - Largest drain-source voltage of any MOS at 3.6 V
      - 3.6 V (out of reach)
-     - 4.021 V
+     - 4.020 V
      - 4.056 V
      - 3.937 V
      - extraction and schematic
@@ -383,8 +383,8 @@ Layout means the drawn core itself. The loop model's figures are in their own se
    * - VBG error where RGOOD is high, rail 1.0 to 3.3 V
      - 0.5%
      - 0.091%
-     - 0.068%
-     - 0.151%
+     - 0.067%
+     - 0.153%
      - extraction
      - make test, railsweep
    * - Lowest rail with RGOOD high
@@ -396,9 +396,9 @@ Layout means the drawn core itself. The loop model's figures are in their own se
      - make test, railsweep
    * - OUTP, OUTN and VAMP over VDD, clock stopped 1.1 to 10 us, both phases, plus 2% and full scale
      - 1.0
-     - 0.553
-     - 0.632
-     - 0.511
+     - 0.501
+     - 0.563
+     - 0.470
      - extraction and schematic
      - make test, clockstop
    * - Carrier while the rail ramps and CLK starts 20 us late
@@ -410,16 +410,16 @@ Layout means the drawn core itself. The loop model's figures are in their own se
      - make test, latestart
    * - Running carrier 4 to 6 us after the late clock
      - 0.2 to 1.2 V
-     - 0.686 V
-     - 0.592 V
-     - 0.833 V
+     - 0.681 V
+     - 0.586 V
+     - 0.829 V
      - extraction and schematic
      - make test, latestart
    * - Loop model's transfer gain against the transistors'
      - 5%
-     - 2.07%
+     - 1.71%
+     - 0.96%
      - 1.86%
-     - 2.16%
      - model, extraction and schematic
      - make test, model
    * - Area of the drawn core
@@ -430,64 +430,65 @@ Layout means the drawn core itself. The loop model's figures are in their own se
      - layout
      - signoff run signoff/ovem_core.toml, outside make test
 
-VREFI's overshoot during start-up is unmet at ss_cold with 50 pF on the pin, where the reference starts late in
-the ramp and the buffer slews into the pin. Four rows are out of reach (see
-Absolute maximum ratings) and are printed as unmet with their best figures. The rows whose limit is 1.0 give the
-highest of OUTP, OUTN and VAMP as a fraction of VDD.
+rgood_once is unmet at ff_hot: early in the ramp, with the rail near 0.5 V, RGOOD follows the rail up to
+75% of it and falls again, before its real rise (design notes). Four rows are out of reach (see Absolute maximum ratings) and are printed as unmet with their best figures.
+The rows whose limit is 1.0 give the highest of OUTP, OUTN and VAMP as a fraction of VDD.
 
-Three records were made outside CI, each from the extracted core with its own command, on the drawing before
-its start-up devices and buses last changed, and not rerun since. ``make mismatch300``
-(300 samples at tt) gives a sigma over mean of 0.541%, a 3 sigma of 1.624%, a farthest sample 1.465% from the
-mean, and RGOOD high in all 300. ``make trim-mismatch`` (20 samples trimmed at 27 C, a core-level DC run with the
-modulator) stays within 0.15% at 27 C and within 0.25% at -40 C, but two samples at 125 C read -5.67% and -2.40%,
-which is not explained yet. ``make dwell`` (tt) shows that doubling the carrier bench's 5.5 us dwell moves the
-crossing by -0.024%, so the bench's dwell leaves about 0.8 mV of history on the crossing. ``make crossings`` has
-not been run on the extracted core.
+Records were made outside CI, each from the extracted core with its own command. On the present drawing,
+``make trim-mismatch`` (20 samples trimmed at 27 C, a core-level DC run with the modulator) lands every sample
+within 0.12% at 27 C, 0.23% at -40 C and 0.40% at 125 C, and ``make dwell`` (tt) shows that doubling the carrier
+bench's 5.5 us dwell moves the crossing by -0.021%, so the bench's dwell leaves about 0.7 mV of history on the
+crossing. ``make crossings`` (doc/crossings.rst) meets every row that applies in the 23 of its 25 runs that finished,
+edge_overshoot at ff_cold included (0.234 V); the carrier bench at ss_hot and ss_bcs did not finish on the
+present drawing and stays pending. ``make mismatch300`` (300 samples at tt) was made on an earlier drawing, before the
+buffer's output stage, its slew floor and the reference-good timer changed, and has not been rerun: a sigma
+over mean of 0.541%, a 3 sigma of 1.624%, a farthest sample 1.465% from the mean, and RGOOD high in all 300.
 
 Typical curves
 --------------
 
 Each curve is drawn by a script in ``doc/`` from the files that the run named in its caption left in
-``build/``. These runs are single benches at one corner, made after the run that gave the table, so a curve and
-a table figure can differ. The table stands until both are refreshed from the next full sign-off run. Given no
+``build/``. The drift, loop-gain, start-up and carrier curves come from the sign-off run that gave the table;
+the trim curve comes from single runs on an earlier drawing. Given no
 folder, ``plot_drift.py``, ``plot_loop_gain.py``, ``plot_startcarrier.py`` and ``plot_carrier.py`` read the
 sign-off run's own folder (``build/signoff/ovem/spec/BENCH/CASE``), and ``plot_trim_curve.py`` reads the three
 trim_curve runs named below. The scripts need matplotlib.
 
 .. figure:: drift_tt.png
 
-   VREF at code 16 against temperature, from
-   ``signoff sim signoff/ovem.toml drift --corner tt -j 1 --out build/dev/sheet_drift_tt`` (extraction). The run
-   gives 8.0 ppm/C by the box method, as the table does. Drawn by ``python3 doc/plot_drift.py
-   build/dev/sheet_drift_tt/spec/drift/tt``.
+   VREF at code 16 against temperature, from the sign-off run of ``make test`` on a clean clone (drift at tt,
+   extraction), whose case folder was copied to ``build/signoff/ovem/spec/drift/tt``. It gives 8.0 ppm/C by
+   the box method, as the table does. Drawn by ``python3 doc/plot_drift.py``.
 
 .. figure:: loop_gain_tt.png
 
    Loop gain and phase of the error amplifier in its network, loaded by the modulator, by Tian's method with the
-   probe between VEA and FB, from
-   ``signoff sim signoff/ovem.toml loop_gain --corner tt -j 1 --out build/dev/sheet_loop_gain_tt``
-   (extraction). This run crosses over at 170 kHz with 71.8 deg of phase margin, as the sign-off run reads. Drawn by ``python3 doc/plot_loop_gain.py
-   build/dev/sheet_loop_gain_tt/spec/loop_gain/tt``.
+   probe between VEA and FB, from the sign-off run of ``make test`` on a clean clone (loop_gain at tt,
+   extraction). It crosses over at 170 kHz with 71.9 deg of phase margin. Drawn by ``python3
+   doc/plot_loop_gain.py`` from the case folder copied to ``build/signoff/ovem/spec/loop_gain/tt``.
 
 .. figure:: startcarrier_tt.png
 
    Start-up with the clock running from the start, the rail ramped to 3.3 V in 10 us, code 16, 50 pF on VREF
-   (case tt_cpin_5e-11), from ``signoff sim signoff/ovem.toml startcarrier --corner tt --out build/dev/p_sc_tt``
-   (extraction and schematic). The primary is at rest until RGOOD rises at 18.3 us, and the carrier then runs at
-   0.68 V. This run and the sign-off run read VREFI 0.05% over its final value. Drawn by ``python3 doc/plot_startcarrier.py build/dev/p_sc_tt/spec/startcarrier/tt_cpin_5e-11``.
+   (case tt_cpin_5e-11), from the sign-off run of ``make test`` on a clean clone (extraction and schematic). The
+   primary is at rest until RGOOD rises at 17.0 us, and the carrier then runs at 0.68 V. VREFI rises
+   0.07% over its final value. Drawn by ``python3 doc/plot_startcarrier.py`` from the case folder copied
+   to ``build/signoff/ovem/spec/startcarrier/tt_cpin_5e-11``.
 
 .. figure:: trim_curve.png
 
    VREF against the trim code at 27 C for the three process corners, each at its own supply, from
    ``signoff sim signoff/ovem.toml trim_curve --corner CORNER --at temp=27 -j 1 --out
-   build/dev/sheet_trim_curve_CORNER`` (extraction). Drawn by ``python3 doc/plot_trim_curve.py``.
+   build/dev/sheet_trim_curve_CORNER`` (extraction), run on an earlier drawing, before the buffer's output stage,
+   its slew floor and the reference-good timer changed, and not rerun since. Drawn by ``python3
+   doc/plot_trim_curve.py``.
 
 .. figure:: carrier_tt.png
 
    Carrier peak against the rail, and the primary voltage over the last microsecond at 3.3 V, from the carrier
-   bench's two runs at tt, code 16, in a sign-off run on the schematic core before the core was drawn. The
-   primary overshoots the plateau at each edge. The table's overshoot (0.268 V at tt) comes from the extracted
-   core. ``python3 doc/plot_carrier.py RUN_FOLDER`` draws the plot from a carrier run's folder, and
+   bench's two runs at tt, code 16, in the sign-off run of ``make test`` on a clean clone (extraction and
+   schematic). The primary overshoots the plateau at each edge, by 0.192 V at the set point. ``python3
+   doc/plot_carrier.py RUN_FOLDER`` draws the plot from a carrier run's folder, and
    ``build/signoff/ovem/spec/carrier/tt`` when none is given.
 
 .. figure:: ovem_core_layout.png
@@ -513,7 +514,9 @@ The regulation bench chooses the code in the same way, in three runs of the whol
 At tt the bench keeps code 16, and at ff_hot it chooses code 17 (see the set-point row).
 
 The trim_curve bench holds ovem_core at 27 C with each corner's process and supply and steps the code from 0 to
-31, one operating point a code. Its figures are in % of VREF at code 16.
+31, one operating point a code. Its figures are in % of VREF at code 16. They come from the trim_curve runs
+named under Typical curves, on an earlier drawing, before the buffer's output stage, its slew floor and the
+reference-good timer changed, and were not rerun.
 
 .. list-table::
    :header-rows: 1
@@ -574,10 +577,12 @@ Clock input
 
 Start-up
    REST holds the legs at rest until RGOOD is high. RGOOD rises once VREFI has stayed within about 25 mV of VBG
-   for about 7 us, the rail is above about 2.84 V and the loop has headroom. It has hysteresis and rises once per
-   start. REST is then released on a falling CLK edge after five edges, so that the first half-period starts with
+   for several microseconds (its timer runs 4.5 us at ff_hot, 6.8 us at tt and 10.4 us at ss_cold in core
+   start-up trials on the extracted core, see doc/design_notes.rst), the rail is above about 2.84 V and the loop
+   has headroom. It has hysteresis and rises once per
+   start, except that at ff_hot it follows the rail to 75% of it near 0.5 V early in the ramp (unmet, see above). REST is then released on a falling CLK edge after five edges, so that the first half-period starts with
    the flux centred. The divide-by-two is cleared while REST is asserted. On a 10 us ramp at tt the carrier is
-   within 0.05 V of its settled value 17.8 us after the ramp starts. When the clock starts late, the legs stay at
+   within 0.05 V of its settled value 17.0 us after the ramp starts (50 pF on the pin). When the clock starts late, the legs stay at
    rest until it runs.
 
 Clock loss
@@ -590,7 +595,7 @@ Rest state
 
 What the primary side sees
    While running, the primary sees the balanced 2 MHz carrier, whose peak runs from 0.2 to 1.2 V as the rail runs
-   from 2% below to 2% above the set point. On a high rail the clamp holds the carrier near 1.28 V (tt, rail at
+   from 2% below to 2% above the set point. On a high rail the clamp holds the carrier near 1.30 V (tt, rail at
    3.6 V). At rest, before RGOOD and after a clock loss, it sees no carrier (16 uV at tt before RGOOD). A missing
    carrier looks the same as a rail far below its set point, so the primary-side controller needs a limit of its
    own while the carrier is absent.
@@ -619,48 +624,48 @@ extracted core through the model's predicted crossing.
      - 0.3187
    * - Closed-loop gain G
      - 30.93
-     - 30.98
+     - 30.97
      - 30.71
    * - Reference line sensitivity S
-     - 1.51 mV/V
+     - 1.50 mV/V
      - 1.19 mV/V
      - 2.19 mV/V
    * - Loaded follower gain A_f
-     - 0.779
-     - 0.781
-     - 0.773
+     - 0.780
+     - 0.782
+     - 0.774
    * - Leg gain A_l
      - 0.969
      - 0.974
-     - 0.960
+     - 0.961
    * - Transfer gain, model
-     - 7.409 V/V
-     - 7.480 V/V
-     - 7.219 V/V
+     - 7.420 V/V
+     - 7.494 V/V
+     - 7.230 V/V
    * - Transfer gain, transistors
-     - 7.259 V/V
-     - 7.344 V/V
-     - 7.066 V/V
+     - 7.295 V/V
+     - 7.422 V/V
+     - 7.099 V/V
    * - Model against transistors (model_gain, at most 5%)
-     - 2.07%
+     - 1.71%
+     - 0.96%
      - 1.86%
-     - 2.16%
    * - Predicted 0.7 V crossing, code 16
-     - 3.3027 V
-     - 3.3160 V
-     - 3.2814 V
+     - 3.3022 V
+     - 3.3156 V
+     - 3.2810 V
    * - Chosen code and set-point error after trim
-     - 16, +0.081%
-     - 13, -0.097%
-     - 17, -0.241%
+     - 16, +0.067%
+     - 13, -0.111%
+     - 17, -0.254%
    * - Budget: half a trim step
      - 0.119%
      - 0.119%
      - 0.120%
    * - Budget: reference drift at the chosen code
-     - 0.126%
+     - 0.125%
      - 0.177%
-     - 0.116%
+     - 0.115%
    * - Budget: amplifier offset and finite gain
      - 0.002%
      - 0.002%
@@ -670,17 +675,17 @@ extracted core through the model's predicted crossing.
      - 0.003%
      - 0.004%
    * - Budget: follower gate-source drift
-     - 0.069%
-     - 0.067%
-     - 0.050%
+     - 0.070%
+     - 0.068%
+     - 0.052%
    * - Budget: leg drop
-     - 0.025%
+     - 0.026%
      - 0.025%
      - 0.020%
    * - Budget: linear sum, against 1.5%
      - 0.345%
-     - 0.393%
-     - 0.311%
+     - 0.395%
+     - 0.312%
    * - Rail-referred noise, reference term, 10 Hz to 100 kHz
      - 204 uV
      - 187 uV
@@ -696,11 +701,11 @@ extracted core through the model's predicted crossing.
 
 Each budget term is the larger of its moves from 27 C to -40 C and to 125 C. The noise figures are estimates
 from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The model
-reads about 2% above the transistors at every corner because the clamp already draws current from VEA in the
+reads 1.0 to 1.9% above the transistors because the clamp already draws current from VEA in the
 upper part of the carrier range, which the DC block runs do not see (design notes). The set-point error over -40 to 125 C and 3.0 to 3.6 V and the transfer curve over the whole rail range come
 from the model alone, in ``doc/model_setpoint.rst`` and ``doc/model_transfer.rst``. ``model/records.py`` printed
 both from the block figures of the model bench's tt run in that ``make test``, and ``make model-records``
 repeats them from a model bench run of its own. Over -40 to 125 C the model's set-point error after trim stays
-within about 0.13% at tt, whatever the supply from 3.0 to 3.6 V. Its transfer curve is a straight line clipped
+within about 0.12% at tt, whatever the supply from 3.0 to 3.6 V. Its transfer curve is a straight line clipped
 at zero and at the clamp's level, so it leaves out the compression that the carrier bench shows above the
-crossing (1.16 V at 2% above it, against about 1.19 V from the line).
+crossing (1.17 V at 2% above it, against about 1.19 V from the line).

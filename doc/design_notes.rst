@@ -77,7 +77,9 @@ Edge overshoot at ff_cold
    Slower high-side gate drive changed nothing (0.312 V before, 0.312 V after). A 38 Ohm resistor in series
    with each output cut the overshoot to 0.242 V but lowered the carrier by 1.1%, which function_tt (7.28 V/V
    at tt against 7.22) cannot spare, and 38 Ohm in series with XCamp left 0.304 V. Doubling XCamp to 40 pF
-   took it to 0.197 V, with the carrier 0.3% higher and VAMP's swing from 0.52 to 0.36 V.
+   took it to 0.197 V, with the carrier 0.3% higher and VAMP's swing from 0.52 to 0.36 V. The carrier bench at
+   ff_cold in ``make crossings`` then read 0.234 V, and 0.191 V at tt (``signoff sim signoff/ovem.toml carrier
+   --corner tt``).
 
 Modulator run stopped while RGOOD rose
    With the 40 pF reservoir the model bench's modulator run at tt and -40 C stopped at 0.33 us with 'timestep
@@ -212,6 +214,16 @@ Buffer overshoot at ss_cold with 50 pF
    startcarrier --corner ss_cold`` on the extracted core then read VREFI's overshoot as 0.12% (pin open) and
    0.37% (50 pF), with RGOOD and the settled carrier at 20.1 and 21.7 us.
 
+RGOOD glitch at the bottom of the ramp (open)
+   On this drawing ``make test`` counted two rises of RGOOD at ff_hot (rgood_once, both pin loads): at 1.44 us,
+   with the rail near 0.5 V, RGOOD followed it up to 75% of the rail and fell again before the real rise at
+   16.5 us. The same blip, smaller, shows at tt in the start-up plot. The timer is not the cause: in the ff_hot
+   start-up deck, cut at 4 us, the timer at 1.5, 1.75, 2 and 2.5 pF gives the same blip (0.747 to 0.754 of the
+   rail) with QC below 0.04 V, and a whole startcarrier run at ff_hot with 1.75 pF still counted two rises. With
+   QC low, the Schmitt trigger's output should hold RGOOD low; at 0.5 V its stacked pull-up is too weak to do
+   so. The previous ``make test``, on the drawing before the buffer and timer change, counted one rise at
+   ff_hot, and what moved the blip over half the rail is not found yet. rgood_once stays in signoff/pending.
+
 Operating point of the whole circuit at the corners
    On the extracted core three whole-circuit runs of ``make test`` stopped or went wrong at their operating
    point: regulation at ss_cold and clockstop at ff_hot (phase 0, full scale) failed outright, and the carrier
@@ -230,6 +242,8 @@ Operating point of the whole circuit at the corners
    'timestep too small' on the same npn. The direct newton step is what spoils the start: the same two decks
    with ``optran 0 1 1 10n 40u 0`` (no direct step, as the modulator bench's ``noopiter``) reached the operating
    point by dynamic gmin stepping, with RGOOD high, and ran to the end. The whole-circuit decks now skip it.
+   The two carrier runs of ``make crossings`` repeated with it timed out at 90 minutes, run at low priority beside a CI run, and
+   were not repeated again.
 
 PTAT fault lost with the drawing
    Once the rows simulated the extracted core, the planted fault that draws the PTAT resistor in rhigh changed
@@ -244,6 +258,11 @@ Trim under mismatch at 125 C
    output stage and the reference-good timer changed (Buffer overshoot at ss_cold with 50 pF), the same command
    on the new drawing gives every sample within 0.12% at 27 C, 0.23% at -40 C and 0.40% at 125 C
    (doc/trim_mismatch.rst). The outliers were not traced to a cause before the change; no run since shows them.
+
+Reference spread after the buffer change (open)
+   The spread row's sigma over mean rose from 0.481% to 0.570% (30 seeds at tt, ``make test``) with the buffer's
+   floor at a fifth of XNO's density and its 30 uA output stage, against the 0.667% limit. The floor's distance
+   from D2's working level under mismatch is the first suspect; no run has separated it yet.
 
 Dwell not quite settled (open)
    With twice the carrier bench's 5.5 us dwell the crossing moved from 3.3035 V to 3.3027 V, -0.024% (``make

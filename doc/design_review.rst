@@ -190,17 +190,17 @@ beside its block runs. Other benches ran at the same time on the same cores, so 
      - ss_cold
      - ff_hot
    * - carrier
-     - 1375 s
-     - 2749 s
-     - 1270 s
+     - 1558 s
+     - 1655 s
+     - 1389 s
    * - regulation
-     - 1883 s
-     - 2661 s
-     - 2037 s
+     - 2174 s
+     - 2216 s
+     - 2099 s
    * - model
-     - 1141 s
-     - 1400 s
-     - 721 s
+     - 796 s
+     - 972 s
+     - 900 s
 
 On the extracted core a whole-circuit run costs about 30 s of CPU for each simulated microsecond, against 11 to
 16 s on the schematic core; ``layout/extracted.py`` took it down from about 80 s. The regulation bench's three

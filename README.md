@@ -37,56 +37,61 @@ otherwise. A blank cell is a corner that the row does not name.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Set-point error after trim | within 1.5% | 0.087% (code 16) | -0.086% (code 13) | -0.218% (code 17) | regulation |
-| Transfer gain | 7.22 to 7.98 (tt), 6.46 to 8.74 | 7.28 V/V | 7.36 V/V | 7.08 V/V | carrier |
-| Carrier peak at 3.3 V, code 16 | | 0.675 V | 0.573 V | 0.825 V | carrier |
-| 0.7 V crossing, code 16 | | 3.3029 V | 3.3164 V | 3.2816 V | carrier |
-| Carrier 2% below and above the crossing | 0.2 and 1.2 V within 0.15 V | 0.223, 1.164 V | 0.224, 1.167 V | 0.236, 1.151 V | carrier |
+| Set-point error after trim | within 1.5% | 0.073% (code 16) | -0.099% (code 13) | -0.234% (code 17) | regulation |
+| Transfer gain | 7.22 to 7.98 (tt), 6.46 to 8.74 | 7.32 V/V | 7.44 V/V | 7.12 V/V | carrier |
+| Carrier peak at 3.3 V, code 16 | | 0.678 V | 0.576 V | 0.829 V | carrier |
+| 0.7 V crossing, code 16 | | 3.3025 V | 3.3160 V | 3.2812 V | carrier |
+| Carrier 2% below and above the crossing | 0.2 and 1.2 V within 0.15 V | 0.222, 1.168 V | 0.222, 1.172 V | 0.235, 1.153 V | carrier |
 | Duty cycle at the primary | 49 to 51% | 49.96% | 49.97% | 49.95% | carrier |
-| Edge overshoot over the plateau, set point | 0.35 V | 0.267 V | 0.233 V | 0.294 V | carrier |
-| VAMP swing, set point | 0.7 V | 0.461 V | 0.417 V | 0.510 V | carrier |
-| Supply current less the primary's net current | 0.5 mA at tt | 0.260 mA | | | carrier |
+| Edge overshoot over the plateau, set point | 0.35 V | 0.192 V | 0.157 V | 0.229 V | carrier |
+| VAMP swing, set point | 0.7 V | 0.323 V | 0.286 V | 0.371 V | carrier |
+| Supply current less the primary's net current | 0.5 mA at tt | 0.253 mA | | | carrier |
 | Reference drift, code 16, box method | 60 ppm/C at tt | 8.0 ppm/C | | | drift |
 | Reference drift after trim at 27 C | 40 ppm/C (stretch) | 8.0 ppm/C | | | drift_trimmed |
-| Reference spread, sigma over mean, 30 seeds | 0.667% | 0.481% | | | mismatch |
+| Reference spread, sigma over mean, 30 seeds | 0.667% | 0.570% | | | mismatch |
 | RGOOD high under mismatch, 30 seeds | every sample | 30 of 30 | | | mismatch |
-| Start-up error 50 us after 3.0 V, worse of 10 us and 1 ms ramps | 0.5% | 0.031% | 0.0004% | 0.061% | startup |
-| Final VREF of the start-up bench | 1.0 to 1.07 V | 1.0333 V | 1.0351 V | 1.0292 V | startup |
-| Amplifier phase margin in its network, loaded | 55 deg | 71.8 deg | 72.5 deg | 71.5 deg | loop_gain |
-| Buffer phase margin, VREF pin open and at 50 pF | 55 deg | 83.1 deg | 85.7 deg | 79.4 deg | refbuf_loop |
+| Start-up error 50 us after 3.0 V, worse of 10 us and 1 ms ramps | 0.5% | 0.029% | 0.00019% | 0.062% | startup |
+| Final VREF of the start-up bench | 1.0 to 1.07 V | 1.0332 V | 1.0351 V | 1.0292 V | startup |
+| Amplifier phase margin in its network, loaded | 55 deg | 71.9 deg | 72.6 deg | 71.7 deg | loop_gain |
+| Buffer phase margin, VREF pin open and at 50 pF | 55 deg | 83.1 deg | 85.7 deg | 78.9 deg | refbuf_loop |
 | Reference supply rejection, 1 Hz to 10 kHz | 40 dB (stretch) | 47.7 dB | 46.7 dB | 48.3 dB | psrr |
-| Reference line sensitivity | 2 mV/V | 1.52 mV/V | 1.73 mV/V | 1.67 mV/V | linesens |
+| Reference line sensitivity | 2 mV/V | 1.52 mV/V | 1.73 mV/V | 1.64 mV/V | linesens |
 | Reference noise, 10 Hz to 100 kHz, estimate from .noise | none (stretch) | 64 uV | 59 uV | 72 uV | noise |
-| Primary before RGOOD, 10 us ramp, pin open and 50 pF | 0.2 V | 16 uV | 15 uV | 11 uV | startcarrier |
-| RGOOD rises per start | exactly once | 1 | 1 | 1 | startcarrier |
-| VREFI over its final value during start-up, pin open and 50 pF | 1% | 0.12%, 0.05% | 0.22%, 1.64% (unmet) | 0.13%, 0.06% | startcarrier |
+| Primary before RGOOD, 10 us ramp, pin open and 50 pF | 0.2 V | 16 uV | 14 uV | 11 uV | startcarrier |
+| RGOOD rises per start | exactly once | 1 | 1 | 2 (unmet) | startcarrier |
+| VREFI over its final value during start-up, pin open and 50 pF | 1% | 0.09, 0.07% | 0.12, 0.37% | 0.12, 0.05% | startcarrier |
 | OUTP, OUTN and VAMP over VDD during start-up | 0.05 V | 0 V | 0 V | 0 V | startcarrier |
-| Carrier within 0.05 V of its settled value | 24 us | 18.3 us | 23.8 us | 16.8 us | startcarrier |
-| Largest gate voltage of any MOS, start-up on 3.3 V | 3.3 V (out of reach) | 3.605 V | 3.603 V | 3.606 V | startcarrier |
-| Largest drain-source voltage of any MOS, start-up | 3.3 V (out of reach) | 3.714 V | 3.742 V | 3.630 V | startcarrier |
-| Carrier peak, rail and SENSE at 3.6 V | 1.55 V | 1.276 V | 1.226 V | 1.350 V | highrail |
-| OUTP, OUTN and VAMP over VDD at 3.6 V | 1.0 | 0.500 | 0.492 | 0.504 | highrail |
-| Largest gate voltage of any MOS at 3.6 V | 3.6 V (out of reach) | 3.913 V | 3.936 V | 3.912 V | highrail |
-| Largest drain-source voltage of any MOS at 3.6 V | 3.6 V (out of reach) | 4.021 V | 4.056 V | 3.937 V | highrail |
-| VBG error where RGOOD is high, rail 1.0 to 3.3 V | 0.5% | 0.091% | 0.068% | 0.151% | railsweep |
+| Carrier within 0.05 V of its settled value | 24 us | 17.0 us | 21.7 us | 16.5 us | startcarrier |
+| Largest gate voltage of any MOS, start-up on 3.3 V | 3.3 V (out of reach) | 3.606 V | 3.603 V | 3.606 V | startcarrier |
+| Largest drain-source voltage of any MOS, start-up | 3.3 V (out of reach) | 3.714 V | 3.742 V | 3.631 V | startcarrier |
+| Carrier peak, rail and SENSE at 3.6 V | 1.55 V | 1.296 V | 1.250 V | 1.364 V | highrail |
+| OUTP, OUTN and VAMP over VDD at 3.6 V | 1.0 | 0.450 | 0.436 | 0.464 | highrail |
+| Largest gate voltage of any MOS at 3.6 V | 3.6 V (out of reach) | 3.913 V | 3.936 V | 3.913 V | highrail |
+| Largest drain-source voltage of any MOS at 3.6 V | 3.6 V (out of reach) | 4.020 V | 4.056 V | 3.937 V | highrail |
+| VBG error where RGOOD is high, rail 1.0 to 3.3 V | 0.5% | 0.091% | 0.067% | 0.153% | railsweep |
 | Lowest rail with RGOOD high | 3.0 V | 2.84 V | 2.85 V | 2.83 V | railsweep |
-| OUTP, OUTN and VAMP over VDD, clock stopped 1.1 to 10 us, both phases, plus 2% and full scale | 1.0 | 0.553 | 0.632 | 0.511 | clockstop |
+| OUTP, OUTN and VAMP over VDD, clock stopped 1.1 to 10 us, both phases, plus 2% and full scale | 1.0 | 0.501 | 0.563 | 0.470 | clockstop |
 | Carrier while the rail ramps and CLK starts 20 us late | 0.2 V | 16 uV | 14 uV | 12 uV | latestart |
-| Running carrier 4 to 6 us after the late clock | 0.2 to 1.2 V | 0.686 V | 0.592 V | 0.833 V | latestart |
-| Loop model's transfer gain against the transistors' | 5% | 2.07% | 1.86% | 2.16% | model |
+| Running carrier 4 to 6 us after the late clock | 0.2 to 1.2 V | 0.681 V | 0.586 V | 0.829 V | latestart |
+| Loop model's transfer gain against the transistors' | 5% | 1.71% | 0.96% | 1.86% | model |
 | Area of the drawn core | none (stretch) | 93,589 um2 (`signoff run signoff/ovem_core.toml` outside `make test`) | | | ovem_core layout |
 
-Records made outside CI, each with its command, from the extracted core (mismatch300, trim-mismatch and dwell
-on the drawing before its start-up devices and buses last changed, not rerun since): `doc/mismatch300.rst` (300 samples at
-tt: sigma over mean 0.541%, 3 sigma 1.624%, farthest sample 1.465% from the mean, RGOOD high in all 300) and
-`doc/trim_mismatch.rst` (20 samples trimmed at 27 C, a core-level DC run with the modulator: within 0.15% at
-27 C and within 0.25% at -40 C, but two samples at 125 C read -5.67% and -2.40%, which is not explained yet).
-`doc/dwell.rst` (`make dwell`, tt): doubling the carrier bench's 5.5 us dwell moves the crossing by -0.024%,
-more than the 0.02% aimed at, so the bench's dwell leaves about 0.8 mV of history on the crossing. `doc/crossings.rst`
-(`make crossings`) holds each block's shortest bench at the five crossings of the ranges: every row that applies
-is met except edge_overshoot at ff_cold (-40 C, 3.6 V), 0.360 V against 0.35 V, which stays in `signoff/pending`.
-function_tt, the typical row, is listed there too; it reads 6.91 V/V at ss_hot and 7.06 V/V at ff_hot_low, where
-the all-corner row function holds.
+Records made outside CI, each with its command, from the extracted core. On the present drawing:
+`doc/trim_mismatch.rst` (`make trim-mismatch`, 20 samples trimmed at 27 C, a core-level DC run with the
+modulator) lands every sample within 0.12% at 27 C, 0.23% at -40 C and 0.40% at 125 C, and `doc/dwell.rst`
+(`make dwell`, tt) shows that doubling the carrier bench's 5.5 us dwell moves the crossing by -0.021%, slightly
+more than the 0.02% aimed at, so the bench's dwell leaves about 0.7 mV of history on the crossing.
+`doc/crossings.rst` (`make crossings`) holds each block's shortest bench at the five crossings of the ranges.
+Every row that applies is met in the 23 runs that finished, edge_overshoot at ff_cold included (0.234 V against
+0.35 V; it read 0.360 V before the VAMP reservoir was doubled). The carrier bench at ss_hot and ss_bcs has no
+figures on the present drawing: its second run stopped at the operating point (ss_hot) and with 'timestep too
+small' (ss_bcs); the same decks ran to the end once the direct newton step was skipped, but the reruns, at low priority, timed out
+beside a CI run, so the item stays in `signoff/pending`. The 23 runs were made before that operating-point change,
+and each converged at its operating point. function_tt, the typical row, is listed there too; it reads 7.09 V/V
+at ff_hot_low, where the all-corner row function holds.
+`doc/mismatch300.rst` (`make mismatch300`, 300 samples at tt) was made on an earlier drawing, before the
+buffer's output stage, its slew floor and the reference-good timer changed, and has not been rerun: sigma over
+mean 0.541%, 3 sigma 1.624%, farthest sample 1.465% from the mean, RGOOD high in all 300.
 
 The carrier and regulation benches move the rail through the set point at every corner, because the rail is both
 the supply and the sensed input. The chosen trim codes are those of the regulation bench at 27 C for each process
@@ -96,6 +101,9 @@ Its records, the set-point error
 after trim over -40 to 125 C and 3.0 to 3.6 V and the transfer curve, are in `doc/model_setpoint.rst` and
 `doc/model_transfer.rst` (printed by `model/records.py` from the model bench's tt run in `make test`; `make
 model-records` repeats them), and its figures at each corner are in `doc/datasheet.rst`.
+
+rgood_once is unmet at ff_hot (see `signoff/pending`): early in the ramp, with the rail near 0.5 V, RGOOD
+follows the rail up to 75% of it and falls again, before its real rise; the design notes give what was tried.
 
 Four rows are out of reach and printed as unmet (their three attempts are in `signoff/ovem.toml`): no MOS may
 see more than the rail, at 3.3 V during start-up and at 3.6 V. Clock and gate edges of 2 ns lift logic nodes 0.1
@@ -129,7 +137,7 @@ VREFI has stayed within about 25 mV of VBG for about 7 us, the rail is above abo
 loop has headroom; it has hysteresis and rises once per start (startcarrier, rgood_once). The primary sees no
 carrier until then (start_at_rest) and the carrier settles within 0.05 V by 17.6 to 17.8 us of a 10 us ramp at
 tt (start_settled). On a high rail the clamp in the modulator senses VAMP against VREF and pulls VEA down, holding
-the carrier at 1.28 V at tt (highrail). At the set point the primary overshoots the plateau at each edge and
+the carrier at 1.30 V at tt (highrail). At the set point the primary overshoots the plateau at each edge and
 VAMP swings with the load; the carrier bench prints both (edge_overshoot, vamp_swing).
 
 ## Layout
