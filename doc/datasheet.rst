@@ -424,11 +424,11 @@ Layout means the drawn core itself. The loop model's figures are in their own se
      - make test, model
    * - Area of the drawn core
      - none (stretch)
-     - 93,589 um2
+     - 93,795 um2
      -
      -
      - layout
-     - signoff run signoff/ovem_core.toml, outside make test
+     - make test, core_area (bounding box)
 
 rgood_once is unmet at ff_hot: early in the ramp, with the rail near 0.5 V, RGOOD follows the rail up to
 75% of it and falls again, before its real rise (design notes). Four rows are out of reach (see Absolute maximum ratings) and are printed as unmet with their best figures.

@@ -222,7 +222,9 @@ RGOOD glitch at the bottom of the ramp (open)
    rail) with QC below 0.04 V, and a whole startcarrier run at ff_hot with 1.75 pF still counted two rises. With
    QC low, the Schmitt trigger's output should hold RGOOD low; at 0.5 V its stacked pull-up is too weak to do
    so. The previous ``make test``, on the drawing before the buffer and timer change, counted one rise at
-   ff_hot, and what moved the blip over half the rail is not found yet. rgood_once stays in signoff/pending.
+   ff_hot, and what moved the blip over half the rail is not found yet; deleting the extracted couplings from
+   TRIM4 and VDD to the detector's nodes in the same trial left it (0.78 of the rail). rgood_once stays in
+   signoff/pending.
 
 Operating point of the whole circuit at the corners
    On the extracted core three whole-circuit runs of ``make test`` stopped or went wrong at their operating

@@ -74,7 +74,7 @@ otherwise. A blank cell is a corner that the row does not name.
 | Carrier while the rail ramps and CLK starts 20 us late | 0.2 V | 16 uV | 14 uV | 12 uV | latestart |
 | Running carrier 4 to 6 us after the late clock | 0.2 to 1.2 V | 0.681 V | 0.586 V | 0.829 V | latestart |
 | Loop model's transfer gain against the transistors' | 5% | 1.71% | 0.96% | 1.86% | model |
-| Area of the drawn core | none (stretch) | 93,589 um2 (`signoff run signoff/ovem_core.toml` outside `make test`) | | | ovem_core layout |
+| Area of the drawn core | none (stretch) | 93,795 um2 (bounding box) | | | ovem_core layout |
 
 Records made outside CI, each with its command, from the extracted core. On the present drawing:
 `doc/trim_mismatch.rst` (`make trim-mismatch`, 20 samples trimmed at 27 C, a core-level DC run with the
