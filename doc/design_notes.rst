@@ -223,8 +223,12 @@ RGOOD glitch at the bottom of the ramp (open)
    QC low, the Schmitt trigger's output should hold RGOOD low; at 0.5 V its stacked pull-up is too weak to do
    so. The previous ``make test``, on the drawing before the buffer and timer change, counted one rise at
    ff_hot, and what moved the blip over half the rail is not found yet; deleting the extracted couplings from
-   TRIM4 and VDD to the detector's nodes in the same trial left it (0.78 of the rail). rgood_once stays in
-   signoff/pending.
+   TRIM4 and VDD to the detector's nodes in the same trial left it (0.78 of the rail). In that trial the
+   Schmitt trigger's output SB lags the rail: its two stacked PMOS, at 0.4 V of gate drive, cannot lift SB as
+   fast as the rail rises, so XOP, whose gate is SB, turns RGOOD on with the rail until SB catches up at 1.6 us.
+   The 62 fF of wiring between RGOOD and SB helps (deleted, the blip reached 0.97 of the rail); an ideal 50 or
+   100 fF from SB to VDD, which makes SB follow the ramp, left 0.57 and 0.52. The fix is not made yet, and
+   rgood_once stays in signoff/pending.
 
 Operating point of the whole circuit at the corners
    On the extracted core three whole-circuit runs of ``make test`` stopped or went wrong at their operating
