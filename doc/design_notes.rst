@@ -227,8 +227,10 @@ RGOOD glitch at the bottom of the ramp (open)
    Schmitt trigger's output SB lags the rail: its two stacked PMOS, at 0.4 V of gate drive, cannot lift SB as
    fast as the rail rises, so XOP, whose gate is SB, turns RGOOD on with the rail until SB catches up at 1.6 us.
    The 62 fF of wiring between RGOOD and SB helps (deleted, the blip reached 0.97 of the rail); an ideal 50 or
-   100 fF from SB to VDD, which makes SB follow the ramp, left 0.57 and 0.52. The fix is not made yet, and
-   rgood_once stays in signoff/pending.
+   100 fF from SB to VDD, which makes SB follow the ramp, left 0.57 and 0.52, and 300 fF 0.53 (at 0.47 us).
+   XOP at four times the length left 0.55, and with XON four times wider as well 0.49, too close to half the
+   rail to count as a fix. At 0.5 V no gate of the detector is yet defined, so the output needs a pull-down that
+   wins at that rail; the fix is not made yet, and rgood_once stays in signoff/pending.
 
 Operating point of the whole circuit at the corners
    On the extracted core three whole-circuit runs of ``make test`` stopped or went wrong at their operating
