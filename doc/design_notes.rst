@@ -267,6 +267,13 @@ Trim under mismatch at 125 C
    on the new drawing gives every sample within 0.12% at 27 C, 0.23% at -40 C and 0.40% at 125 C
    (doc/trim_mismatch.rst). The outliers were not traced to a cause before the change; no run since shows them.
 
+Carrier opens high at ff_hot (open)
+   In ``make test``'s startcarrier waveform at ff_hot (pin open, extracted core, read from its plot) RGOOD rises
+   at 13.3 us, while VREFI, inside the detector's 25 mV window, is still about 2% below its final value, and the
+   first half-periods of the carrier peak near 1.5 V before settling to 0.84 V within about 3 us. start_settled
+   and start_over_rail are met (16.5 us, and no node over VDD). With the 1.5 pF timer RGOOD now rises about 1.5 us
+   earlier there than with 2 pF; whether the primary side tolerates the opening peak is not checked.
+
 Reference spread after the buffer change (open)
    The spread row's sigma over mean rose from 0.481% to 0.570% (30 seeds at tt, ``make test``) with the buffer's
    floor at a fifth of XNO's density and its 30 uA output stage, against the 0.667% limit. The floor's distance
