@@ -11,8 +11,9 @@ AT_refbuf_loop := --at cpin=5e-11
 
 .PHONY: run test generated unit signoff pending gds extracted rules layout-plot crossings mismatch300 trim-mismatch dwell model-records FORCE
 
-run:
-	signoff sim signoff/ovem.toml carrier --corner tt
+# the carrier at the set point, tt, from one whole-circuit run on the extracted core
+run: extracted
+	signoff sim benches/run.toml setpoint --corner tt --out build/run
 
 test: generated unit rules signoff pending
 

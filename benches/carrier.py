@@ -47,7 +47,8 @@ def main():
         print(f"level rail {rail:.4f} V peak {peak:.4f} V")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"cpu_s = {circuit.cpu_seconds() - started:.4g}")
+    for line in circuit.cost_lines(started):
+        print(line)
 
 
 if __name__ == "__main__":

@@ -43,6 +43,8 @@ Xtransformer outp outn secp secn bench_transformer
 optran 0 1 1 10n 40u 0
 save v(outp) v(outn) v(vdd) v(xdut.xmodulator.vamp) v(phaseflag)
 tran 2n 25.8u 0 5n
+let simulated_us = 1e6*time[length(time) - 1]
+echo simulated_us = $&simulated_us
 
 * the carrier must run before each stop and after the last restart, and must have decayed to about a third
 * by the end of each stop, or the run prints no figure
@@ -78,5 +80,6 @@ if valid > 0.5
 else
   echo "the carrier did not run before a stop, or did not rest during one"
 end
+rusage time
 .endc
 .end

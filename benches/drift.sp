@@ -33,5 +33,6 @@ meas dc vmean avg v(vref)
 meas dc vref_v find v(vref) at=27
 let drift = 1e6*(vmax - vmin)/(vmean*165)
 echo drift_ppm = $&drift
+rusage time
 .endc
 .end

@@ -57,5 +57,6 @@ meas dc vmin min v(vref)
 meas dc vmean avg v(vref)
 let drift = 1e6*(vmax - vmin)/(vmean*165)
 echo drift_ppm = $&drift
+rusage time
 .endc
 .end

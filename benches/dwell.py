@@ -22,7 +22,8 @@ def main():
     print(f"crossing_v = {crossing:.6g}")
     print(f"crossing_double_v = {longer:.6g}")
     print(f"crossing_shift_pct = {100 * (longer / crossing - 1):.4g}")
-    print(f"cpu_s = {circuit.cpu_seconds() - started:.4g}")
+    for line in circuit.cost_lines(started):
+        print(line)
 
 
 if __name__ == "__main__":

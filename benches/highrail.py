@@ -28,6 +28,7 @@ def main():
 {circuit.OPTRAN}
 save v(outp) v(outn) v(rail) v(xdut.xmodulator.vamp) {saves}
 tran 2n {STOP:.4e} 0 5n
+rusage time
 let vpri = v(outp) - v(outn)
 let vrail = v(rail)
 let outp = v(outp)
@@ -52,7 +53,8 @@ wrdata ovem_run.txt {' '.join(COLUMNS[1:])}
     print(f"vgs_max_v = {gate:.4g}")
     print(f"vds_max_v = {drain:.4g}")
     print(f"largest gate voltage on {gate_device}, drain-source on {drain_device}")
-    print(f"cpu_s = {circuit.cpu_seconds() - started:.4g}")
+    for line in circuit.cost_lines(started):
+        print(line)
 
 
 if __name__ == "__main__":

@@ -32,8 +32,11 @@ Xtransformer outp outn secp secn bench_transformer
 .control
 save v(outp) v(outn)
 tran 2n 36u 0 5n
+let simulated_us = 1e6*time[length(time) - 1]
+echo simulated_us = $&simulated_us
 let carrier = abs(v(outp) - v(outn))
 meas tran carrier_max_v max carrier from=0 to=30u
 meas tran carrier_running_v avg carrier from=34u to=36u
+rusage time
 .endc
 .end

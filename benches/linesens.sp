@@ -1,15 +1,11 @@
-ovem reference line sensitivity, sense held while the supply steps by 1%
+ovem reference line sensitivity, dc, sense held while the supply steps by 1%
 .include $ROOT/cells/ovem_core.sp
-.include $ROOT/cells/ovem.sp
-.include $ROOT/benches/transformer.sp
 
-* clock edges stop the default tolerance with 'timestep too small', so this run tightens reltol
-.option reltol=1e-4
-
-Vsupply supply 0 pwl(0 {vdd} 10u {vdd} 10.2u {1.01*vdd})
+* supply stepped by vstep, sense held at the set point
+Vstep step 0 0
+Bsupply supply 0 v={vdd}*(1 + 0.01*v(step))
 Rsupply supply vdd 0.5
-Vsense sensesource 0 3.3
-Rsense sensesource sense 100
+Vsense sense 0 3.3
 
 Rtrim0 0 trim0 1k
 Rtrim1 0 trim1 1k
@@ -17,21 +13,21 @@ Rtrim2 0 trim2 1k
 Rtrim3 0 trim3 1k
 Rtrim4 vdd trim4 1k
 
-Vclock clocksource 0 pulse(0 {vdd} 0.3u 2n 2n 123n 250n)
-Rclock clocksource clk 100
+Xcore vdd 0 sense trim0 trim1 trim2 trim3 trim4 vref vea vea nbias rgood ovem_core
 
-Xdut vdd sense 0 clk trim0 trim1 trim2 trim3 trim4 vref outp outn ovem
-Cvref vref 0 10p
-Xtransformer outp outn secp secn bench_transformer
+* pin load and the modulator at rest; VREF drives only gates in the modulator
+Rvref vref 0 1meg
+RREST vdd rest 1k
+RPH1 ph1 0 1k
+RPH2 ph2 0 1k
+Xmodulator vdd 0 vea vref nbias ph1 ph2 rest outp outn ovem_modulator
+Rprimary outp outn 2.7k
 
 .control
-save v(vref) v(vdd)
-tran 2n 20u 0 5n
-meas tran vref_before avg v(vref) from=8u to=10u
-meas tran vref_after avg v(vref) from=18u to=20u
-meas tran vdd_before avg v(vdd) from=8u to=10u
-meas tran vdd_after avg v(vdd) from=18u to=20u
-let sensitivity = 1000 * abs((vref_after - vref_before) / (vdd_after - vdd_before))
-echo "sens_mv_per_v = $&sensitivity"
+option numdgt=12
+dc vstep 0 1 1
+let sensitivity = 1000*abs((v(vref)[1] - v(vref)[0])/(v(vdd)[1] - v(vdd)[0]))
+echo sens_mv_per_v = $&sensitivity
+rusage time
 .endc
 .end

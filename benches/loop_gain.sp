@@ -31,6 +31,7 @@ let v_voltage = v(eao)
 let i_voltage = i(vprobe)
 alterparam probe_v=0
 alterparam probe_i=1
+rusage time
 reset
 ac dec 20 1 1g
 let loop = -1/(1-1/(2*(ac1.i_voltage*v(eao) - ac1.v_voltage*i(vprobe)) + ac1.v_voltage + i(vprobe)))
@@ -42,5 +43,6 @@ meas ac crossover_hz when loop_db=0
 meas ac crossover_deg find loop_deg when loop_db=0
 let margin = 180 + crossover_deg
 echo "phase_margin_deg = $&margin"
+rusage time
 .endc
 .end

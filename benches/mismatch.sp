@@ -31,8 +31,11 @@ op
 let vref = v(vref)
 echo vref_v = $&vref
 tran 20n 10u 0 100n
+let simulated_us = 1e6*time[length(time) - 1]
+echo simulated_us = $&simulated_us
 let last = length(time) - 1
 let rgood = v(rgood)[last]/v(vdd)[last]
 echo rgood_frac = $&rgood
+rusage time
 .endc
 .end

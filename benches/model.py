@@ -126,7 +126,8 @@ def main():
     lines["noise_est_vrefi_uv"] = 1e6 * own["noise_vrefi"]
     for name, value in lines.items():
         print(f"{name} = {value:.6g}")
-    print(f"cpu_s = {circuit.cpu_seconds() - started:.4g}")
+    for line in circuit.cost_lines(started):
+        print(line)
 
 
 if __name__ == "__main__":

@@ -52,6 +52,8 @@ set num_threads=1
 option reltol=1e-4
 save v(outp) v(outn) v(xmodulator.vamp) i(vclockpath) i(vmodulator)
 tran 2n 19.5u 0 10n
+let simulated_us = 1e6*time[length(time) - 1]
+echo simulated_us = $&simulated_us
 
 * supply current, clock path at the set point and leg drive with the follower off
 meas tran iclock avg i(vclockpath) from=6u to=8u
@@ -112,5 +114,6 @@ echo "leg_slope = $&leg_slope"
 echo "peak_v = $&peak_v"
 echo "vamp_v = $&vamp_v"
 echo "duty_pct = $&duty_pct"
+rusage time
 .endc
 .end

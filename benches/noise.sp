@@ -28,5 +28,6 @@ noise v(vref) vsup dec 20 10 100k
 setplot noise2
 let total = 1e6*onoise_total
 echo vref_noise_uv = $&total
+rusage time
 .endc
 .end

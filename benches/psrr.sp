@@ -30,5 +30,6 @@ ac dec 20 1 10k
 meas ac worst max vdb(vref) from=1 to=10k
 let psrr = -worst
 echo psrr_db = $&psrr
+rusage time
 .endc
 .end

@@ -33,5 +33,6 @@ let worst = vecmax(good_error)
 let lowest = vecmin(good_rail)
 echo "good_error_pct = $&worst"
 echo "good_from_v = $&lowest"
+rusage time
 .endc
 .end

@@ -39,5 +39,6 @@ meas ac ugf_hz when vdb(loop)=0 cross=1
 meas ac phase_ugf find phase at=ugf_hz
 let margin = 180 + phase_ugf
 echo phase_margin_deg = $&margin
+rusage time
 .endc
 .end

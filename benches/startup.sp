@@ -38,9 +38,12 @@ let tstop = tread*1.002
 set final = "$&final"
 set tread = "$&tread"
 tran $&tstep $&tstop 0 $&tmax
+let simulated_us = 1e6*time[length(time) - 1]
+echo simulated_us = $&simulated_us
 meas tran vread find v(vref) at=$tread
 let error = 100*abs(vread - $final)/$final
 echo final_v = $final
 echo error_pct = $&error
+rusage time
 .endc
 .end

@@ -78,5 +78,6 @@ echo step_min_pct = $&step_min
 echo step_max_pct = $&step_max
 echo range_low_pct = $&range_low
 echo range_high_pct = $&range_high
+rusage time
 .endc
 .end

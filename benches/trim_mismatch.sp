@@ -73,5 +73,6 @@ echo code = $best
 echo error_27c_pct = $error_27
 echo error_cold_pct = $error_cold
 echo error_hot_pct = $&error
+rusage time
 .endc
 .end

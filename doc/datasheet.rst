@@ -502,14 +502,19 @@ Trim
 The trim is set once, at 27 C, with the converter closed around OVEM. The code is stepped until the carrier
 crosses 0.7 V at the rail nearest the set point. A higher code raises the reference, and the crossing with it.
 
-The regulation bench chooses the code in the same way, in three runs of the whole circuit:
+The regulation bench chooses the code in two runs of the whole circuit, with the code step read on the core:
 
 1. At 27 C and code 16, the crossing is found over rails at the set point and 2% either side of it.
-2. The code is computed from that error at one step (0.25%) a code, so 16 less the error in steps, rounded and
-   held within 0 to 31. At 27 C the crossing is found again with that code, over rails 0.75% and 2% either side
-   of the set point, to confirm it. If the confirmed error is still more than half a step, the code is moved
-   once more from that error and taken unconfirmed, and the bench says so.
-3. With the chosen code, the crossing is found at the corner's own temperature.
+2. A core-level dc run at 27 C (ovem_core with the modulator as its load, SENSE and VDD at 3.3 V) reads VREFI at
+   code 16 and at the code that the nominal 0.25% step suggests, then one code at a time towards the set point
+   while the prediction improves. The crossing moves with VREFI by (1 - 1/G)/alpha, with the divider ratio
+   alpha and the closed-loop gain G from the same run, and the code whose predicted crossing lies nearest the
+   set point is taken.
+3. With that code, the crossing is found at the corner's own temperature, over rails 0.75% and 2% either side
+   of the set point.
+
+The bench prints the predicted 27 C error at the chosen code (predicted_27c_pct); at tt the third run is itself
+at 27 C, and confirmed it within 0.015% (0.0864% predicted, 0.0717% found, regulation bench, tt, extracted core).
 
 At tt the bench keeps code 16, and at ff_hot it chooses code 17 (see the set-point row).
 

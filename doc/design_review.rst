@@ -166,43 +166,54 @@ from the schematic unless they say otherwise.
    * - DR24
      - Three sequential 50 us regulation runs would take 27 to 40 minutes a corner.
      - medium
-     - Each whole-circuit run is held near 25 us simulated.
-     - CPU times below
+     - Each whole-circuit run is held near 25 us simulated; since DR42, two runs a corner.
+     - regulation; ``doc/run_cost_table.rst``
    * - DR25
      - A window under about 13 mV leaves some samples with REST held for good.
      - medium
      - 2:1 PMOS window pairs, about 25 mV a side, six sigma of their own offset.
      - mismatch (rgood_mismatch, 30 samples); ``make mismatch300``
 
-Run time
+Run cost
 --------
 
-CPU time of the command benches in one ``make test`` on a clean clone with the extracted core (8 cores, each
-ngspice run on one thread), as the benches print it. The carrier bench makes two whole-circuit runs (17 us and
-28 us simulated), the regulation bench three (17 us, 22.5 us and 22.5 us), and the model bench one of 17 us
-beside its block runs. Other benches ran at the same time on the same cores, so the figures vary from run to run.
+The review of the drawn core (DR42, DR46, DR47) and the second reading of the plan turned on the run cost.
+Figures quoted here come from the extracted core.
 
 .. list-table::
    :header-rows: 1
+   :widths: 6 30 8 30 26
 
-   * - Bench
-     - tt
-     - ss_cold
-     - ff_hot
-   * - carrier
-     - 1558 s
-     - 1655 s
-     - 1389 s
-   * - regulation
-     - 2174 s
-     - 2216 s
-     - 2099 s
-   * - model
-     - 796 s
-     - 972 s
-     - 900 s
-
-On the extracted core a whole-circuit run costs about 30 s of CPU for each simulated microsecond, against 11 to
-16 s on the schematic core; ``layout/extracted.py`` took it down from about 80 s. The regulation bench's three
-runs are sequential, so one corner takes up to about 45 minutes of wall time and sets the length of the run: the
-whole ``make test`` took about an hour and a half, against the 30 minutes that CI aims at.
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR34 (second half)
+     - The Rf fault (29 segments, closed-loop gain 30) was caught by function_tt only because the transfer gain
+       sat near its floor, and only by the carrier bench's rerun, about 23 minutes alone after everything else.
+     - medium
+     - A core-level row, closed_gain, holds the network's ratio at every corner; the Rf fault names it.
+     - closed_gain at every corner; the Rf fault caught by closed_gain (30.00 against 30.69)
+   * - DR42
+     - A whole-circuit run on the extracted core cost about 30 s of CPU per simulated us; one make test about 7
+       hours of CPU and 86 minutes on 8 cores.
+     - high
+     - MOS fingers merged into one device of m fingers in ``layout/extracted.py``; npn13G2 units merged in the
+       whole-circuit deck builder, which refuses a header that draws mismatch; trapezoidal integration in
+       the whole-circuit command benches; regulation in two whole-circuit runs; linesens a core-level dc run.
+     - carrier at every corner before and after, and against a run at a seven times tighter step tolerance,
+       in ``doc/run_cost.rst``; the CPU table of a clean make test in ``doc/run_cost_table.rst``
+   * - DR46
+     - One work item held the run cost and four circuit repairs, each an hour or more of runs.
+     - medium
+     - The run cost is taken alone, before the start-up and rest repairs; ``make run`` prints the set-point
+       carrier from a single whole-circuit run.
+     - ``make run`` (setpoint bench, tt)
+   * - DR47
+     - Read through the amplifier, the closed-loop gain is 30.71 at ff_hot, 0.94% from 31, so a 1% row would
+       sit at its edge.
+     - medium
+     - closed_gain reads the network's ratio on its resistors, with FB driven and INN a gate, so the amplifier's
+       gain does not enter; design value 31 within 1%.
+     - closed_gain at every corner (31.00005 at tt)

@@ -1,6 +1,6 @@
 """Write the extracted netlist that signoff simulates from its own extraction of a cell: selft=0 restored on
-every npn13G2 as the schematic has it, the shorted dummy units left out, and coupling capacitors under 1 fF
-moved to ground.
+every npn13G2 as the schematic has it, the shorted dummy units left out, the fingers of each MOS merged into one
+instance of m fingers, and coupling capacitors under 1 fF moved to ground.
 
 Magic's netlist carries the npn13G2's geometry but not the instance parameter selft, so the kit's default
 would turn self-heating on in the extracted core only. A dummy npn13G2 with its four terminals on one net
@@ -9,6 +9,13 @@ Each coupling under 1 fF moves to ground at both of its nets, and each net's gro
 into one capacitor, so every net keeps its total. On a 5 us start-up trial of the whole circuit at tt this
 took the CPU time from 112 s to 44 s (the schematic core takes 35 s), and it let the operating point of the
 whole circuit at 3.6 V converge, which failed with selft=0 and every capacitor kept.
+
+Magic writes each finger of a MOS as a device of its own, so the core has 238 MOS where the schematic has 116,
+and device evaluation is most of a whole-circuit run's time. Fingers on the same gate, bulk, pair of
+diffusion nets, width and length are one device of m fingers: the kit's MOS multiplies its currents and
+charges by m and draws its mismatch with a sigma over sqrt(m W L), as for m separate fingers, and the
+diffusion areas and perimeters are the fingers' mean, so every junction keeps its total. The npn13G2 units
+stay separate, because the kit draws each instance's area on its own whatever its size.
 
 usage: extracted.py SOURCE OUTPUT
 """
@@ -21,6 +28,9 @@ SELFT = re.compile(r"\bselft\s*=\s*(\S+)", re.I)
 CAPACITOR = re.compile(r"^C(\S+)\s+(\S+)\s+(\S+)\s+([-+0-9.eE]+)\s*$")
 GROUND = "VSS"
 COUPLING_FLOOR = 1e-15
+MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_hv_[np]mos)\s+(.*)$", re.I)
+PARAMETER = re.compile(r"(\w+)=(\S+)")
+DIFFUSION = ("ad", "as", "pd", "ps")
 
 
 class NetlistError(ValueError):
@@ -48,6 +58,57 @@ def restore(text):
     if count == 0:
         raise NetlistError("the netlist holds no npn13G2")
     return "\n".join(lines) + "\n", count
+
+
+def number(text):
+    """A SPICE value with an optional scale suffix."""
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumk])?", text, re.I)
+    if not match:
+        raise NetlistError(f"a value this script does not read: {text}")
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    return float(match.group(1)) * scale.get((match.group(2) or "").lower(), 1.0)
+
+
+def merge_fingers(text):
+    """Each group of MOS fingers on the same nets and size as one instance with m set, and how many were merged."""
+    lines = []
+    groups = {}
+    merged = 0
+    for line in text.splitlines():
+        match = MOS.match(line)
+        if not match:
+            if line.startswith("+") and lines and MOS.match(lines[-1]):
+                raise NetlistError(f"a MOS line continues, which this script does not read: {lines[-1]}")
+            lines.append(line)
+            continue
+        name, drain, gate, source, bulk, model, rest = match.groups()
+        parameters = dict((key.lower(), value) for key, value in PARAMETER.findall(rest))
+        if "m" in parameters or "ng" in parameters or not {*DIFFUSION, "w", "l"} <= set(parameters):
+            raise NetlistError(f"a MOS this script does not merge: {line}")
+        areas = {key: number(parameters[key]) for key in DIFFUSION}
+        if source < drain:
+            drain, source = source, drain
+            areas = {"ad": areas["as"], "as": areas["ad"], "pd": areas["ps"], "ps": areas["pd"]}
+        key = (model.lower(), drain, gate, source, bulk, parameters["w"], parameters["l"],
+               parameters.get("pre_layout", ""))
+        if key in groups:
+            group = groups[key]
+            group["count"] += 1
+            for item in DIFFUSION:
+                group[item] += areas[item]
+            merged += 1
+            continue
+        groups[key] = dict(areas, count=1, name=name, index=len(lines))
+        lines.append(line)
+    for (model, drain, gate, source, bulk, width, length, layout), group in groups.items():
+        count = group["count"]
+        if count == 1:
+            continue
+        diffusion = " ".join(f"{item}={group[item] / count:.6g}" for item in DIFFUSION)
+        extra = f" pre_layout={layout}" if layout else ""
+        lines[group["index"]] = (f"{group['name']} {drain} {gate} {source} {bulk} {model} {diffusion} w={width} "
+                                 f"l={length}{extra} m={count}")
+    return "\n".join(lines) + "\n", merged
 
 
 def lump(text, ground=GROUND, floor=COUPLING_FLOOR):
@@ -83,10 +144,12 @@ def main(argv):
     source, output = Path(argv[1]), Path(argv[2])
     text = source.read_text()
     restored, count = restore(text)
+    fingers, merged = merge_fingers(restored)
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(f"* written by layout/extracted.py from {source.name}: selft=0 on its {count} npn13G2,"
-                      f" couplings under {COUPLING_FLOOR * 1e15:g} fF to ground\n" + lump(restored))
-    print(f"{output}: selft=0 on {count} npn13G2")
+                      f" {merged} MOS fingers merged, couplings under {COUPLING_FLOOR * 1e15:g} fF to ground\n"
+                      + lump(fingers))
+    print(f"{output}: selft=0 on {count} npn13G2, {merged} MOS fingers merged")
 
 
 if __name__ == "__main__":

@@ -87,3 +87,43 @@ def test_output_folder_is_made(tmp_path):
     done = run_script(CASE, output)
     assert done.returncode == 0, done.stderr
     assert "selft=0 on its 2 npn13G2" in output.read_text().splitlines()[0]
+
+
+FINGERS = ROOT / "tests/cases/extracted_fingers.spice"
+
+
+def test_fingers_merge_with_their_diffusions_in_the_same_orientation():
+    text, merged = extracted.merge_fingers(FINGERS.read_text())
+    lines = [line for line in text.splitlines() if line.startswith("X")]
+    assert merged == 2
+    assert lines[0] == "X0 a g b VSS sg13_hv_nmos ad=1e-12 as=2.16667e-12 pd=4e-06 ps=6.33333e-06 w=2u l=1u m=3"
+    assert lines[1:] == ["X3 a g b VSS sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=4u l=1u",
+                         "X4 VDD g a VDD sg13_hv_pmos ad=2p pd=6u as=2p ps=6u w=2u l=1u",
+                         "X5 a a VSS VSS npn13g2 nx=1"]
+
+
+def test_fingers_on_other_gates_or_bulks_stay_apart():
+    text = ("X0 a g b VSS sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=1u\n"
+            "X1 a h b VSS sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=1u\n"
+            "X2 a g b VDD sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=1u\n"
+            "X3 a g b VSS sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=2u\n")
+    assert extracted.merge_fingers(text) == (text, 0)
+
+
+def test_fingers_that_cannot_be_read_fail():
+    with pytest.raises(extracted.NetlistError):
+        extracted.merge_fingers("X0 a g b VSS sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=1u m=2\n")
+    with pytest.raises(extracted.NetlistError):
+        extracted.merge_fingers("X0 a g b VSS sg13_hv_nmos ad=1p pd=4u w=2u l=1u\n")
+    with pytest.raises(extracted.NetlistError):
+        extracted.merge_fingers("X0 a g b VSS sg13_hv_nmos ad=1p pd=4u as=1p ps=4u\n+ w=2u l=1u\n")
+    with pytest.raises(extracted.NetlistError):
+        extracted.merge_fingers("X0 a g b VSS sg13_hv_nmos ad=1q pd=4u as=1p ps=4u w=2u l=1u\n")
+
+
+def test_values_with_scale_suffixes():
+    assert extracted.number("2.5p") == pytest.approx(2.5e-12)
+    assert extracted.number("3meg") == pytest.approx(3e6)
+    assert extracted.number("-1e-3") == pytest.approx(-1e-3)
+    with pytest.raises(extracted.NetlistError):
+        extracted.number("fast")

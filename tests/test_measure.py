@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import pytest
 
@@ -159,11 +160,45 @@ def test_code_bits():
         circuit.code_bits(32)
 
 
+UNITS = Path(__file__).resolve().parent / "cases/units_merge.spice"
+
+
+def test_units_merge_within_each_subcircuit():
+    text, merged = circuit.merge_units(UNITS.read_text())
+    lines = text.splitlines()
+    assert merged == 3
+    assert "X0 e1 e1 VSS VSS npn13g2 nx=1 selft=0 m=3" in lines
+    assert "X2 e2 e2 VSS VSS npn13g2 nx=1 selft=0" in lines
+    assert not any(line.startswith(("X1 e1", "X3 ")) for line in lines[:8])
+    assert "X4 e1 VDD VSS rppd l=10u w=0.5u b=0" in lines
+    second = lines[lines.index(".subckt second VDD VSS e1"):]
+    assert second[1] == "X0 e1 e1 VSS VSS npn13g2 nx=1 selft=0 m=2"
+
+
+def test_units_with_m_or_continued_lines_fail():
+    with pytest.raises(circuit.RunError):
+        circuit.merge_units("X0 a a 0 0 npn13g2 nx=1 m=2\n")
+    with pytest.raises(circuit.RunError):
+        circuit.merge_units("X0 a a 0 0 npn13g2 nx=1\n+ selft=0\n")
+
+
+def test_units_stay_apart_under_mismatch(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(UNITS.read_text())
+    with pytest.raises(circuit.RunError):
+        circuit.transient_netlist(".lib models/cornerHBT.lib hbt_typ_mismatch\n", cells)
+    merged = circuit.transient_netlist(".lib models/cornerHBT.lib hbt_typ\n", cells)
+    assert merged.parent == tmp_path and "m=3" in merged.read_text()
+
+
 def test_deck_sets_temperature(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".lib models mos_ss\n.temp -40\n.param vdd=3.0\n")
+    (tmp_path / "cells.spice").write_text(UNITS.read_text())
     text, levels = circuit.deck(header, tmp_path / "cells.spice", [3.234, 3.3], 16, temperature=27)
     assert ".temp 27" in text and ".temp -40" not in text
+    assert f".include {tmp_path / 'cells_units_merged.spice'}" in text
+    assert "method=trap" in text
     assert "Rtrim4 rail trim4 1k" in text and "Rtrim0 0 trim0 1k" in text
     assert len(levels) == 2
     header.write_text(".lib models mos_ss\n.param vdd=3.0\n")
@@ -237,3 +272,21 @@ def test_rising_edges_count_each_rise_once():
         measure.rising_edges(times, values[:-1], 1.0, 2.5)
     with pytest.raises(measure.MeasureError):
         measure.rising_edges(times, values, 2.5, 1.0)
+
+
+def test_analysis_time_is_read_once():
+    log = "No. of Data Rows : 9\nTotal analysis time (seconds) = 12.5\nNote: done\n"
+    assert circuit.analysis_seconds(log) == 12.5
+    with pytest.raises(circuit.RunError):
+        circuit.analysis_seconds("No. of Data Rows : 9\n")
+    with pytest.raises(circuit.RunError):
+        circuit.analysis_seconds(log + log)
+    with pytest.raises(circuit.RunError):
+        circuit.analysis_seconds("Total analysis time (seconds) = fast\n")
+
+
+def test_cost_lines_add_the_runs(monkeypatch):
+    monkeypatch.setattr(circuit, "RUNS", [(17e-6, 100.0), (6e-6, 40.5)])
+    monkeypatch.setattr(circuit, "cpu_seconds", lambda: 150.0)
+    assert circuit.cost_lines(10.0) == ["cpu_s = 140", "whole_runs = 2", "whole_simulated_us = 23",
+                                        "whole_analysis_s = 140.5"]

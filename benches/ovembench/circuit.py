@@ -21,8 +21,18 @@ EDGE = 0.2e-6
 # left a state from which gmin stepping, source stepping and the transient all failed.
 OPTRAN = "optran 0 1 1 10n 40u 0"
 COLUMNS = ["time", "vpri", "vrail", "irail", "ipri", "vamp"]
+# Trapezoidal integration takes about 30% fewer steps than gear on these decks; the carrier bench at every
+# corner gave the same figures both ways (doc/run_cost.rst).
+METHOD = "trap"
+NPN = re.compile(r"^(X\S+)\s+(.*\snpn13g2\s.*)$", re.I)
+MISMATCH = re.compile(r"mismatch|\bagauss\b|\bgauss\b", re.I)
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
                     r"unable to open|undefined parameter|could not find", re.I | re.M)
+
+
+ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$", re.M)
+# simulated seconds and ngspice's analysis CPU seconds of each whole-circuit run of this process
+RUNS = []
 
 
 class RunError(RuntimeError):
@@ -62,6 +72,47 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(5)]
 
 
+def merge_units(text):
+    """Each group of npn13G2 instances on the same nets and size in one subcircuit as one instance of m units,
+    and how many instances were merged. Only for runs without mismatch: the kit draws each instance's area on
+    its own, so merged units would share one draw."""
+    lines, groups, counts, merged = [], {}, {}, 0
+    for line in text.splitlines():
+        if line.lower().startswith((".subckt", ".ends")):
+            groups = {}
+        match = NPN.match(line)
+        if not match:
+            if line.startswith("+") and lines and NPN.match(lines[-1]):
+                raise RunError(f"an npn13G2 line continues, which this script does not merge: {lines[-1]}")
+            lines.append(line)
+            continue
+        if re.search(r"\bm\s*=", match.group(2), re.I):
+            raise RunError(f"an npn13G2 with m already set: {line}")
+        key = " ".join(match.group(2).split()).lower()
+        if key in groups:
+            counts[groups[key]] += 1
+            merged += 1
+            continue
+        groups[key] = len(lines)
+        counts[len(lines)] = 1
+        lines.append(line)
+    for index, count in counts.items():
+        if count > 1:
+            lines[index] += f" m={count}"
+    return "\n".join(lines) + "\n", merged
+
+
+def transient_netlist(header_text, netlist):
+    """The netlist for a whole-circuit run, npn13G2 units merged, written beside it; refused under mismatch."""
+    if MISMATCH.search(header_text):
+        raise RunError("the header draws mismatch, and merged npn13G2 units would share one draw")
+    netlist = Path(netlist)
+    text, merged = merge_units(netlist.read_text())
+    output = netlist.with_name(f"{netlist.stem}_units_merged.spice")
+    output.write_text(f"* {netlist.name} with {merged} npn13G2 units merged into their groups\n" + text)
+    return output
+
+
 def circuit_text(header, netlist, programme, code, temperature=None, pin_cap=50e-12, clock_delay=0.3e-6):
     """ovem on the bench transformer with its rail source, clock, trim pins and pin load; no analysis."""
     header_text = Path(header).read_text()
@@ -73,6 +124,7 @@ def circuit_text(header, netlist, programme, code, temperature=None, pin_cap=50e
     trim = "\n".join(
         f"Rtrim{bit} {'rail' if value else '0'} trim{bit} 1k" for bit, value in enumerate(code_bits(code)))
     pin = f"Cvref vref 0 {pin_cap:.4g}" if pin_cap > 0 else "* no capacitance on the pin"
+    netlist = transient_netlist(header_text, netlist)
     return f"""ovem whole circuit on the bench transformer
 {header_text}
 .include {netlist}
@@ -80,7 +132,7 @@ def circuit_text(header, netlist, programme, code, temperature=None, pin_cap=50e
 .include {ROOT}/benches/transformer.sp
 
 * clock edges stop the default tolerance with 'timestep too small', so this run tightens reltol
-.option reltol=1e-4
+.option reltol=1e-4 method={METHOD}
 
 * rail through its source resistance, sense joined at the load
 Vrail source 0 pwl({rail})
@@ -110,6 +162,7 @@ def deck(header, netlist, rails, code, temperature=None, dwell=DWELL):
 {OPTRAN}
 save v(outp) v(outn) v(rail) i(vrail) i(v.xtransformer.vprimary) v(xdut.xmodulator.vamp)
 tran 2n {stop:.4e} 0 5n
+rusage time
 let vpri = v(outp) - v(outn)
 let vrail = v(rail)
 let irail = -i(vrail)
@@ -153,7 +206,30 @@ def run(folder, name, text, columns=COLUMNS):
         raise RunError(f"ngspice wrote no data for {path}")
     final = folder / f"{name}.txt"
     output.replace(final)
-    return read_table(final, columns), log
+    table = read_table(final, columns)
+    RUNS.append((table["time"][-1], analysis_seconds(log, path)))
+    return table, log
+
+
+def analysis_seconds(log, path="the log"):
+    """ngspice's CPU time of the analyses, from the one 'rusage time' line of a run's log."""
+    found = ANALYSIS.findall(log)
+    if len(found) != 1:
+        raise RunError(f"{path} has {len(found)} analysis time lines, expected one")
+    try:
+        return float(found[0])
+    except ValueError as error:
+        raise RunError(f"{path} has an analysis time that is not a number: {found[0]}") from error
+
+
+def cost_lines(started):
+    """The bench's CPU time and its whole-circuit runs' simulated time and analysis CPU time, as printed figures."""
+    simulated = sum(stop for stop, _ in RUNS)
+    analysis = sum(seconds for _, seconds in RUNS)
+    return [f"cpu_s = {cpu_seconds() - started:.4g}",
+            f"whole_runs = {len(RUNS)}",
+            f"whole_simulated_us = {1e6 * simulated:.4g}",
+            f"whole_analysis_s = {analysis:.4g}"]
 
 
 def read_table(path, columns=COLUMNS):

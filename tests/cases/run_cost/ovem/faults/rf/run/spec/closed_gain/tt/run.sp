@@ -1,0 +1,7 @@
+deck
+.control
+op
+alterparam a=1
+reset
+op
+.endc

@@ -1,0 +1,4 @@
+deck
+.control
+tran 2n 25.8u 0 5n
+.endc

@@ -1,0 +1,4 @@
+deck
+.control
+dc vstep 0 1 1
+.endc
