@@ -69,7 +69,7 @@ trim-mismatch:
 
 dwell:
 	@mkdir -p build
-	signoff sim signoff/ovem.toml dwell --corner tt --out build/dwell > build/dwell.log 2>&1
+	signoff sim signoff/ovem.toml dwell --corner tt,ss_cold,ff_hot --out build/dwell > build/dwell.log 2>&1
 	$(PYTHON) benches/record.py figures --title "Carrier bench dwell" --command "make dwell" \
 		--source "$(EXTRACTED_SOURCE)" --output doc/dwell.rst dwell build/dwell.log
 

@@ -290,3 +290,40 @@ def test_cost_lines_add_the_runs(monkeypatch):
     monkeypatch.setattr(circuit, "cpu_seconds", lambda: 150.0)
     assert circuit.cost_lines(10.0) == ["cpu_s = 140", "whole_runs = 2", "whole_simulated_us = 23",
                                         "whole_analysis_s = 140.5"]
+
+
+def stepped_carrier(levels, amplitudes, taus, step=2e-9, delay=100e-9):
+    """Carrier whose peak moves to each level's amplitude as an exponential from the level's start."""
+    times, values = [], []
+    time, begins = 0.0, [0.0] + [level.stop for level in levels[:-1]]
+    while time <= levels[-1].stop:
+        index = max(number for number, begin in enumerate(begins) if begin <= time)
+        before = amplitudes[index - 1] if index else 0.0
+        peak = amplitudes[index] + (before - amplitudes[index]) * math.exp(-(time - begins[index]) / taus[index])
+        sign = 0.0 if time < delay else (1.0 if (time - delay) % PERIOD < PERIOD / 2 else -1.0)
+        times.append(time)
+        values.append(sign * peak)
+        time += step
+    return {"time": times, "vpri": values}
+
+
+@pytest.mark.parametrize("taus", [(0.5e-6, 1e-6, 0.5e-6), (0.5e-6, 0.5e-6, 1e-6)])
+def test_settling_of_first_level_and_slowest_step(taus):
+    _, levels = circuit.staircase([3.2, 3.3, 3.4], dwell=10e-6, first=10e-6)
+    amplitudes = [0.2, 0.6, 1.0]
+    table = stepped_carrier(levels, amplitudes, taus)
+    first, step = circuit.settling(table, levels, band=5e-3)
+    assert first == pytest.approx(0.5e-6 * math.log(0.2 / 5e-3), abs=0.35e-6)
+    assert step == pytest.approx(1e-6 * math.log(0.4 / 5e-3), abs=0.35e-6)
+
+
+def test_settling_band_and_input():
+    _, levels = circuit.staircase([3.2, 3.3], dwell=10e-6, first=10e-6)
+    table = stepped_carrier(levels, [0.2, 0.6], (0.5e-6, 1e-6))
+    step = circuit.settling(table, levels, band=10e-3)[1]
+    assert step == pytest.approx(1e-6 * math.log(0.4 / 10e-3), abs=0.35e-6)
+    with pytest.raises(circuit.RunError):
+        circuit.settling(table, levels[:1])
+    table["vpri"][len(table["vpri"]) // 2] = math.nan
+    with pytest.raises(measure.MeasureError):
+        circuit.settling(table, levels)

@@ -15,6 +15,8 @@ FIRST_DWELL = 6e-6
 DWELL = 5.5e-6
 MEASURE = 2.5e-6
 EDGE = 0.2e-6
+# half-period band for settling, about 0.02% of the rail through the transfer gain of 7.3
+SETTLE_BAND = 5e-3
 # An operating point that fails falls back to a transient one, 10 us long by default, which stops the
 # reference-good timer part-way with RGOOD low; 40 us lets it trip as the true operating point has it.
 # Its default 100 ns step failed on the bipolars at ss. The direct newton step is skipped: at ss_hot it
@@ -46,11 +48,11 @@ class Level:
     stop: float
 
 
-def staircase(rails, dwell=DWELL):
+def staircase(rails, dwell=DWELL, first=FIRST_DWELL):
     """Rail programme: the first level held longest for start-up, each level measured over its last MEASURE seconds."""
     points = [(0.0, rails[0])]
     levels = []
-    time = FIRST_DWELL
+    time = first
     levels.append(Level(rails[0], time - MEASURE, time))
     for rail in rails[1:]:
         points.append((time, points[-1][1]))
@@ -154,8 +156,8 @@ Xtransformer outp outn secp secn bench_transformer
 """
 
 
-def deck(header, netlist, rails, code, temperature=None, dwell=DWELL):
-    points, levels = staircase(rails, dwell)
+def deck(header, netlist, rails, code, temperature=None, dwell=DWELL, first=FIRST_DWELL):
+    points, levels = staircase(rails, dwell, first)
     stop = levels[-1].stop
     text = circuit_text(header, netlist, points, code, temperature) + f"""
 .control
@@ -263,15 +265,29 @@ def level_peaks(table, levels):
     return rails, peaks
 
 
-def find_crossing(folder, name, rails, code, temperature=None, dwell=DWELL):
+def find_crossing(folder, name, rails, code, temperature=None, dwell=DWELL, first=FIRST_DWELL):
     """One whole-circuit run over the rail levels; the crossing of the set-point peak and the data behind it."""
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    text, levels = deck(header, netlist, rails, code, temperature, dwell)
+    text, levels = deck(header, netlist, rails, code, temperature, dwell, first)
     table = run(folder, name, text)[0]
     measured_rails, peaks = level_peaks(table, levels)
     crossing = measure.crossing_rail(measured_rails, peaks, TARGET_PEAK)
     return crossing, measured_rails, peaks, table, levels
+
+
+def settling(table, levels, band=SETTLE_BAND):
+    """Settling of the first level from the run's start, and the slowest of the later levels from their steps:
+    the time until every half-period lies within band of the level's peak over its window."""
+    times, vpri = table["time"], table["vpri"]
+    settled, begin = [], 0.0
+    for level in levels:
+        late, _ = measure.settle_time(times, vpri, begin, level.stop, level.start, band)
+        settled.append(late - begin)
+        begin = level.stop
+    if len(settled) < 2:
+        raise RunError("settling needs a first level and at least one step")
+    return settled[0], max(settled[1:])
 
 
 def cpu_seconds():
