@@ -11,8 +11,10 @@ from . import measure
 ROOT = Path(__file__).resolve().parents[2]
 SET_POINT = 3.3
 TARGET_PEAK = 0.7
-FIRST_DWELL = 6e-6
-DWELL = 5.5e-6
+# make dwell at tt, ss_cold and ff_hot: the first level starts settled from the operating point, and the
+# slowest step (+2%, a 0.5 V carrier step) takes 6.55 us to come within SETTLE_BAND; each adds MEASURE
+FIRST_DWELL = 2.5e-6
+DWELL = 9.1e-6
 MEASURE = 2.5e-6
 EDGE = 0.2e-6
 # half-period band for settling, about 0.02% of the rail through the transfer gain of 7.3
@@ -198,16 +200,19 @@ def batch(folder, name, text):
 
 
 def run(folder, name, text, columns=COLUMNS):
+    """One run whose deck writes its table with 'wrdata ovem_run.txt'; the table goes to folder/name.txt, so that
+    runs in one folder may go side by side."""
     folder = Path(folder)
-    output = folder / "ovem_run.txt"
-    if output.exists():
-        output.unlink()
+    final = folder / f"{name}.txt"
+    if text.count("wrdata ovem_run.txt ") != 1:
+        raise RunError(f"the deck of {name} does not write its table once with 'wrdata ovem_run.txt'")
+    text = text.replace("wrdata ovem_run.txt ", f"wrdata {final.name} ")
+    if final.exists():
+        final.unlink()
     log = batch(folder, name, text)
     path = folder / f"{name}.sp"
-    if not output.exists():
+    if not final.exists():
         raise RunError(f"ngspice wrote no data for {path}")
-    final = folder / f"{name}.txt"
-    output.replace(final)
     table = read_table(final, columns)
     RUNS.append((table["time"][-1], analysis_seconds(log, path)))
     return table, log
