@@ -3,7 +3,9 @@ the logs that signoff keeps under build/signoff, with each check's wall time fro
 
 A deck's CPU time is the sum of the 'rusage time' lines of its log (ngspice's analysis time, one line before
 each reset and one at the end); a transient deck prints simulated_us. A command bench prints cpu_s (its own
-and its ngspice runs' CPU time), whole_simulated_us and whole_analysis_s for its whole-circuit runs.
+and its ngspice runs' CPU time), whole_simulated_us and whole_analysis_s for its whole-circuit runs, and
+whole_fallback_cpu_s for trap runs that stopped on their time step before the gear run that replaced them; those
+count in the run's CPU seconds per simulated microsecond.
 
 usage: run_cost.py [--title TITLE] [--command COMMAND] [--wall TEXT] ROOT... > doc/run_cost_table.rst
 """
@@ -17,7 +19,7 @@ from pathlib import Path
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$", re.M)
 PRINTED = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.I | re.M)
 TRANSIENT = re.compile(r"^\s*tran\s", re.I | re.M)
-COMMAND = ("cpu_s", "whole_simulated_us", "whole_analysis_s")
+COMMAND = ("cpu_s", "whole_simulated_us", "whole_analysis_s", "whole_fallback_cpu_s")
 
 
 class CostError(ValueError):
@@ -73,8 +75,8 @@ def deck_run(folder):
 def command_run(folder):
     """CPU seconds, whole-circuit simulated microseconds and their analysis CPU seconds of one command run."""
     log = (folder / "command.log").read_text()
-    cpu, simulated, whole = (printed(log, name, folder / "command.log") for name in COMMAND)
-    return cpu, simulated, whole
+    cpu, simulated, whole, fallback = (printed(log, name, folder / "command.log") for name in COMMAND)
+    return cpu, simulated, whole + fallback
 
 
 def runs(root, config):

@@ -287,9 +287,51 @@ def test_analysis_time_is_read_once():
 
 def test_cost_lines_add_the_runs(monkeypatch):
     monkeypatch.setattr(circuit, "RUNS", [(17e-6, 100.0), (6e-6, 40.5)])
+    monkeypatch.setattr(circuit, "FALLBACKS", [])
     monkeypatch.setattr(circuit, "cpu_seconds", lambda: 150.0)
     assert circuit.cost_lines(10.0) == ["cpu_s = 140", "whole_runs = 2", "whole_simulated_us = 23",
-                                        "whole_analysis_s = 140.5"]
+                                        "whole_analysis_s = 140.5", "whole_fallbacks = 0",
+                                        "whole_fallback_cpu_s = 0"]
+
+
+def fake_batch(message, decks):
+    """ngspice stand-in: the first deck stops with message, a later one writes a two-row table."""
+    def batch(folder, name, text):
+        decks.append(text)
+        (folder / f"{name}.sp").write_text(text)
+        if len(decks) == 1:
+            (folder / f"{name}.log").write_text(f"doAnalyses: {message}\n")
+            raise circuit.RunError(f"ngspice reported an error: {message}")
+        (folder / f"{name}.txt").write_text("time vpri vrail irail ipri vamp\n0 0 3.3 0 0 0\n1e-6 0 3.3 0 0 0\n")
+        log = "Total analysis time (seconds) = 7\n"
+        (folder / f"{name}.log").write_text(log)
+        return log
+    return batch
+
+
+def test_trap_run_stopped_on_time_step_is_run_with_gear(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(circuit, "batch", fake_batch("TRAN:  Timestep too small; time = 3.18e-06", decks))
+    monkeypatch.setattr(circuit, "RUNS", [])
+    monkeypatch.setattr(circuit, "FALLBACKS", [])
+    text = ".option reltol=1e-4 method=trap\ntran 2n 1u\nwrdata ovem_run.txt vpri vrail irail ipri vamp\n"
+    table, _ = circuit.run(tmp_path, "carrier_around", text)
+    assert table["time"] == [0.0, 1e-6]
+    assert "method=trap" in decks[0] and "method=gear" in decks[1] and "method=trap" not in decks[1]
+    assert (tmp_path / "carrier_around_trap.log").read_text().startswith("doAnalyses: TRAN")
+    assert (tmp_path / "carrier_around_trap.sp").exists()
+    assert len(circuit.FALLBACKS) == 1 and circuit.RUNS == [(1e-6, 7.0)]
+    assert circuit.cost_lines(0.0)[4] == "whole_fallbacks = 1"
+
+
+def test_other_errors_are_not_run_again(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(circuit, "batch", fake_batch("no such vector vamp", decks))
+    monkeypatch.setattr(circuit, "FALLBACKS", [])
+    text = ".option reltol=1e-4 method=trap\ntran 2n 1u\nwrdata ovem_run.txt vpri vrail irail ipri vamp\n"
+    with pytest.raises(circuit.RunError):
+        circuit.run(tmp_path, "carrier_around", text)
+    assert len(decks) == 1 and circuit.FALLBACKS == []
 
 
 def stepped_carrier(levels, amplitudes, taus, step=2e-9, delay=100e-9):

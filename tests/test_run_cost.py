@@ -40,7 +40,8 @@ def test_dearest_in_either_order():
 def test_report_names_the_dearest_run_and_totals():
     text = run_cost.report([CASE], "Run cost", "make test", "")
     assert "CPU in all bench runs and faults: 1154 s in 5 runs." in text
-    assert "ovem carrier ss_cold, 13.00 s/us" in text
+    # a trap run that stopped counts with the gear run after it
+    assert "ovem carrier ss_cold, 14.00 s/us" in text
     assert "1291" in text
 
 

@@ -26,8 +26,11 @@ SETTLE_BAND = 5e-3
 OPTRAN = "optran 0 1 1 10n 40u 0"
 COLUMNS = ["time", "vpri", "vrail", "irail", "ipri", "vamp"]
 # Trapezoidal integration takes about 30% fewer steps than gear on these decks; the carrier bench at every
-# corner gave the same figures both ways (doc/run_cost.rst).
+# corner gave the same figures both ways (doc/run_cost.rst). At ff_cold trap stopped once on 'timestep too
+# small' where gear ran, so a run that stops so is run again with gear and counted in the cost lines.
 METHOD = "trap"
+FALLBACK = "gear"
+TIMESTEP = re.compile(r"timestep too small", re.I)
 NPN = re.compile(r"^(X\S+)\s+(.*\snpn13g2\s.*)$", re.I)
 MISMATCH = re.compile(r"mismatch|\bagauss\b|\bgauss\b", re.I)
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
@@ -37,6 +40,8 @@ ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) abo
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$", re.M)
 # simulated seconds and ngspice's analysis CPU seconds of each whole-circuit run of this process
 RUNS = []
+# CPU seconds of each trap run that stopped on its time step and was run again with gear
+FALLBACKS = []
 
 
 class RunError(RuntimeError):
@@ -209,8 +214,21 @@ def run(folder, name, text, columns=COLUMNS):
     text = text.replace("wrdata ovem_run.txt ", f"wrdata {final.name} ")
     if final.exists():
         final.unlink()
-    log = batch(folder, name, text)
     path = folder / f"{name}.sp"
+    method = f"method={METHOD}"
+    before = cpu_seconds()
+    try:
+        log = batch(folder, name, text)
+    except RunError:
+        failed = folder / f"{name}.log"
+        if text.count(method) != 1 or not failed.exists() or not TIMESTEP.search(failed.read_text()):
+            raise
+        FALLBACKS.append(cpu_seconds() - before)
+        for suffix in (".sp", ".log"):
+            (folder / f"{name}{suffix}").replace(folder / f"{name}_{METHOD}{suffix}")
+        if final.exists():
+            final.unlink()
+        log = batch(folder, name, text.replace(method, f"method={FALLBACK}"))
     if not final.exists():
         raise RunError(f"ngspice wrote no data for {path}")
     table = read_table(final, columns)
@@ -236,7 +254,9 @@ def cost_lines(started):
     return [f"cpu_s = {cpu_seconds() - started:.4g}",
             f"whole_runs = {len(RUNS)}",
             f"whole_simulated_us = {1e6 * simulated:.4g}",
-            f"whole_analysis_s = {analysis:.4g}"]
+            f"whole_analysis_s = {analysis:.4g}",
+            f"whole_fallbacks = {len(FALLBACKS)}",
+            f"whole_fallback_cpu_s = {sum(FALLBACKS):.4g}"]
 
 
 def read_table(path, columns=COLUMNS):
