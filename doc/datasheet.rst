@@ -296,6 +296,13 @@ Layout means the drawn core itself. The loop model's figures are in their own se
      - 1.64 mV/V
      - extraction and schematic
      - make test, linesens
+   * - Network ratio 1 + Rf/R1, read on its resistors
+     - 30.69 to 31.31
+     - @@
+     - @@
+     - @@
+     - extraction
+     - make test, closed_gain
    * - Reference noise, 10 Hz to 100 kHz, estimate from .noise
      - none (stretch)
      - 64 uV
@@ -513,8 +520,8 @@ The regulation bench chooses the code in two runs of the whole circuit, with the
 3. With that code, the crossing is found at the corner's own temperature, over rails 0.75% and 2% either side
    of the set point.
 
-The bench prints the predicted 27 C error at the chosen code (predicted_27c_pct); at tt the third run is itself
-at 27 C, and confirmed it within 0.015% (0.0864% predicted, 0.0717% found, regulation bench, tt, extracted core).
+The bench prints the predicted 27 C error at the chosen code (predicted_27c_pct); at tt the second whole-circuit run
+is itself at 27 C, and confirmed it within 0.015% (0.0864% predicted, 0.0717% found, regulation bench, tt, extracted core).
 
 At tt the bench keeps code 16, and at ff_hot it chooses code 17 (see the set-point row).
 

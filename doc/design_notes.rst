@@ -294,6 +294,14 @@ Clamp inside the working range (open)
    therefore overlaps the top of the 0.2 to 1.2 V carrier range. This is why the loop model reads about 2% above
    the transistors at every corner. carrier_high is still met (1.164 V at tt), and the clamp is not changed yet.
 
+Trapezoidal run stopped at ff_cold
+   With trapezoidal integration and the npn13G2 units merged, the carrier bench at ff_cold (``make crossings``,
+   extracted core) stopped with 'timestep too small' at 3.18 us, on the 192-unit instance of the bandgap pair.
+   The same deck cut to 4.5 us ran to its end with gear on the merged netlist (83 s of analysis, 44 s of it the
+   transient operating point) and with trap on the separate units (114 s); trap with xmu=0.4 stopped at 1.93 us.
+   Using gear everywhere would cost about 28% more CPU on every whole-circuit run, so a trapezoidal run that
+   stops so is run again with gear, and the bench prints the discarded run's CPU time.
+
 Fault builds collided in the kit's PCell library
    With two planted faults that rebuild the drawing, ``make test`` ran both builds at once, and one stopped on
    importing the kit's PCell library: it writes preprocessed modules under fixed names in the temporary folder

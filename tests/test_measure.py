@@ -359,6 +359,23 @@ def test_settling_of_first_level_and_slowest_step(taus):
     assert step == pytest.approx(1e-6 * math.log(0.4 / 5e-3), abs=0.35e-6)
 
 
+def test_first_level_counts_from_the_carrier_start():
+    _, levels = circuit.staircase([3.2, 3.3], dwell=10e-6, first=10e-6)
+    table = stepped_carrier(levels, [0.2, 0.6], (1e-9, 1e-6), delay=1e-6)
+    first = circuit.settling(table, levels, band=5e-3)[0]
+    # the first whole half-period starts at the first polarity change, half a period after the carrier
+    assert first == pytest.approx(1e-6 + PERIOD / 2, abs=0.05e-6)
+
+
+def test_first_crossing():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+    values = [0.0, 0.0, 0.5, -0.5, 0.5, -0.5]
+    assert measure.first_crossing(times, values, 0.0, 5.0) == pytest.approx(2.5, abs=0.6)
+    assert measure.first_crossing(times, values, 3.0, 5.0) == pytest.approx(3.5, abs=0.6)
+    with pytest.raises(measure.MeasureError):
+        measure.first_crossing(times, [0.0] * 6, 0.0, 5.0)
+
+
 def test_settling_band_and_input():
     _, levels = circuit.staircase([3.2, 3.3], dwell=10e-6, first=10e-6)
     table = stepped_carrier(levels, [0.2, 0.6], (0.5e-6, 1e-6))

@@ -11,9 +11,10 @@ from . import measure
 ROOT = Path(__file__).resolve().parents[2]
 SET_POINT = 3.3
 TARGET_PEAK = 0.7
-# make dwell at tt, ss_cold and ff_hot: the first level starts settled from the operating point, and the
-# slowest step (+2%, a 0.5 V carrier step) takes 6.55 us to come within SETTLE_BAND; each adds MEASURE
-FIRST_DWELL = 2.5e-6
+# make dwell at tt, ss_cold and ff_hot: the carrier starts about 1 us into the run, settled from its first
+# half-period, and the slowest step (+2%, a 0.5 V carrier step) takes 6.55 us to come within SETTLE_BAND;
+# each adds MEASURE
+FIRST_DWELL = 3.75e-6
 DWELL = 9.1e-6
 MEASURE = 2.5e-6
 EDGE = 0.2e-6
@@ -303,11 +304,15 @@ def find_crossing(folder, name, rails, code, temperature=None, dwell=DWELL, firs
 
 def settling(table, levels, band=SETTLE_BAND):
     """Settling of the first level from the run's start, and the slowest of the later levels from their steps:
-    the time until every half-period lies within band of the level's peak over its window."""
+    the time until every half-period lies within band of the level's peak over its window. The first level
+    counts from no earlier than the carrier's first zero crossing, as the legs rest until the clock watch
+    releases them."""
     times, vpri = table["time"], table["vpri"]
     settled, begin = [], 0.0
     for level in levels:
         late, _ = measure.settle_time(times, vpri, begin, level.stop, level.start, band)
+        if not settled:
+            late = max(late, measure.first_crossing(times, vpri, begin, level.stop))
         settled.append(late - begin)
         begin = level.stop
     if len(settled) < 2:

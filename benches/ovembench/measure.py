@@ -69,6 +69,14 @@ def _crossings_in(times, values, start, stop, hysteresis):
     return [crossing for crossing in zero_crossings(times, values, hysteresis) if start <= crossing[0] <= stop]
 
 
+def first_crossing(times, values, start, stop, hysteresis=0.05):
+    """Time of the first zero crossing in the window: where a carrier that starts in it begins."""
+    crossings = _crossings_in(times, values, start, stop, hysteresis)
+    if not crossings:
+        raise MeasureError(f"no zero crossing between {start:g} and {stop:g} s")
+    return crossings[0][0]
+
+
 def half_periods(times, values, start, stop, hysteresis=0.05):
     """(end time, signed mean over its last 40%) of each whole half-period in the window."""
     crossings = _crossings_in(times, values, start, stop, hysteresis)

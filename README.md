@@ -55,7 +55,8 @@ otherwise. A blank cell is a corner that the row does not name.
 | Amplifier phase margin in its network, loaded | 55 deg | 71.9 deg | 72.6 deg | 71.7 deg | loop_gain |
 | Buffer phase margin, VREF pin open and at 50 pF | 55 deg | 83.1 deg | 85.7 deg | 78.9 deg | refbuf_loop |
 | Reference supply rejection, 1 Hz to 10 kHz | 40 dB (stretch) | 47.7 dB | 46.7 dB | 48.3 dB | psrr |
-| Reference line sensitivity | 2 mV/V | 1.52 mV/V | 1.73 mV/V | 1.64 mV/V | linesens |
+| Reference line sensitivity, core with its load, VDD stepped 1% | 2 mV/V | 1.52 mV/V | 1.73 mV/V | 1.64 mV/V | linesens |
+| Network ratio 1 + Rf/R1, read on its resistors | 30.69 to 31.31 | @@ | @@ | @@ | closed_gain |
 | Reference noise, 10 Hz to 100 kHz, estimate from .noise | none (stretch) | 64 uV | 59 uV | 72 uV | noise |
 | Primary before RGOOD, 10 us ramp, pin open and 50 pF | 0.2 V | 16 uV | 14 uV | 11 uV | startcarrier |
 | RGOOD rises per start | exactly once | 1 | 1 | 2 (unmet) | startcarrier |
@@ -119,7 +120,7 @@ Planted faults are [[fault]] entries that signoff applies to a copy of the proje
 | Fault | Patch | Caught by |
 |---|---|---|
 | PTAT resistor drawn in rhigh | `tests/faults/ptat_resistor_rhigh.patch` | drift, `signoff/ovem.toml` |
-| Rf typed out with 29 unit segments, closed-loop gain 30 | `tests/faults/rf_segment_missing.patch` | function_tt, `signoff/ovem.toml` |
+| Rf typed out with 29 unit segments, closed-loop gain 30 | `tests/faults/rf_segment_missing.patch` | closed_gain, `signoff/ovem.toml` |
 | One 8x npn13G2 unit wired to the 1x side | `tests/faults/npn_unit_on_wrong_side.patch` | lvs, `signoff/ovem_core.toml` |
 
 ![Carrier peak against the rail, and the primary voltage at 3.3 V](doc/carrier_tt.png)
@@ -154,21 +155,33 @@ zero DRC errors and an LVS match, simulates core_startup on its extraction at th
 rules`). `doc/plot_layout.py` draws the plot (`make layout-plot`).
 
 `make extracted` runs signoff's extraction (`layout/magic.toml`) and writes the netlist that every row
-simulates: selft=0 restored on each npn13G2 as the schematic has it, the 106 shorted dummy units left out, and
-couplings under 1 fF moved to ground at both nets, so that every net keeps its total capacitance.
+simulates: selft=0 restored on each npn13G2 as the schematic has it, the 106 shorted dummy units left out,
+couplings under 1 fF moved to ground at both nets, so that every net keeps its total capacitance, and the 149
+extracted MOS fingers that share gate, bulk, diffusion nets, width and length merged into their neighbours as one
+device of m fingers, with the fingers' diffusion areas and perimeters averaged (238 MOS become 89 instances). The
+kit's MOS scales its currents, charges and mismatch with m as it would for separate fingers.
+
+The whole-circuit benches (carrier, regulation, startcarrier, highrail, model, setpoint, dwell) go two steps
+further in the deck that `benches/ovembench/circuit.py` builds: npn13G2 instances on the same nets and size in
+one subcircuit become one instance of m units (the 192 and 24 units of the bandgap pair), and the transient uses
+trapezoidal integration. The deck builder refuses a header that draws mismatch, because the kit draws each
+npn13G2 instance's area on its own and merged units would share one draw; the mismatch benches keep every unit.
+A trapezoidal run that stops on 'timestep too small' is run again with gear, its log kept beside the new one
+as NAME_trap.log, and counted in the bench's whole_fallbacks and whole_fallback_cpu_s lines. The carrier bench
+gives the same figures before and after these cuts at tt, ss_cold and ff_hot (`doc/run_cost.rst`).
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make run` | runs the carrier bench at tt and prints the carrier peak at the set point (peak_v), the crossing rail (crossing_v), the transfer gain (gain_vv) and the duty cycle (duty_pct) |
+| `make run` | draws and extracts the core, then runs the setpoint bench at tt: one whole-circuit run at 3.3 V, code 16, printing the carrier peak (peak_v) and the duty cycle (duty_pct); @@ of wall time from a fresh clone on 8 cores. The transfer gain is the carrier bench's, in `make test` |
 | `make test` | regenerates the generated netlists and checks them against the committed ones, runs the tests of the project's measurement and netlist code, draws the core and checks its rules, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make gds`, `make extracted` | draws the core; writes the extracted netlist that the rows simulate |
 | `make rules`, `make layout-plot` | the project's LU.b and wide-line checks on the GDS; the layout plot |
 | `make crossings` | each block's shortest bench at ss 125 C 3.0 V, ff -40 C 3.6 V, ff 125 C 3.0 V, ss with bcs and ff with wcs, into `doc/crossings.rst` (outside CI) |
 | `make mismatch300` | the spread bench with 300 samples at tt, into `doc/mismatch300.rst` (outside CI) |
 | `make trim-mismatch` | the set point after the 27 C trim under mismatch, 20 samples, into `doc/trim_mismatch.rst` (outside CI) |
-| `make dwell` | the carrier bench's search run at its dwell and at twice it, into `doc/dwell.rst` (outside CI) |
+| `make dwell` | the carrier bench's search run at its dwells and at twice them, at tt, ss_cold and ff_hot, with the settling of the first level and of the slowest step, into `doc/dwell.rst` (outside CI) |
 | `make model-records` | the model bench at tt, and the loop model's set-point and transfer records into `doc/model_setpoint.rst` and `doc/model_transfer.rst` (outside CI) |
 
 `make test` needs `signoff`, the project's sign-off command, with ngspice 45, KLayout's Python module and the IHP
@@ -192,7 +205,8 @@ pytest) and runs `make test`.
 
 At 27 C, with the converter closed around OVEM, step the code until the carrier crosses 0.7 V nearest the set
 point. A higher code raises the reference and the crossing by about 0.25% a step. The regulation bench does the
-same in three runs: one at code 16, one at the code computed from the step, and one at the corner's temperature.
+same in two whole-circuit runs: one at code 16 and 27 C, and one at the corner's temperature at the code that a
+core-level run of the code steps at 27 C predicts nearest the set point.
 
 ## Layout of the repository
 
