@@ -1,11 +1,12 @@
 """Run cost of one signoff run: CPU seconds and simulated microseconds of every bench run and fault, read from
 the logs that signoff keeps under build/signoff, with each check's wall time from its report.json.
 
-A deck's CPU time is the sum of the 'rusage time' lines of its log (ngspice's analysis time, one line before
-each reset and one at the end); a transient deck prints simulated_us. A command bench prints cpu_s (its own
-and its ngspice runs' CPU time), whole_simulated_us and whole_analysis_s for its whole-circuit runs, and
-whole_fallback_cpu_s for trap runs that stopped on their time step before the gear run that replaced them; those
-count in the run's CPU seconds per simulated microsecond.
+A deck's seconds are the sum of the 'rusage time' lines of its log (one line before each reset and one at the
+end). ngspice 45 keeps that 'Total analysis time' as elapsed time, so a deck's figure is its CPU time or more;
+a transient deck prints simulated_us. A command bench prints cpu_s (its own and its ngspice runs' CPU time from
+rusage), whole_simulated_us and whole_cpu_s for its whole-circuit runs, and whole_fallback_cpu_s for trap runs
+that stopped on their time step before the gear run that replaced them; those count in the run's seconds per
+simulated microsecond.
 
 usage: run_cost.py [--title TITLE] [--command COMMAND] [--wall TEXT] ROOT... > doc/run_cost_table.rst
 """
@@ -19,7 +20,7 @@ from pathlib import Path
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$", re.M)
 PRINTED = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.I | re.M)
 TRANSIENT = re.compile(r"^\s*tran\s", re.I | re.M)
-COMMAND = ("cpu_s", "whole_simulated_us", "whole_analysis_s", "whole_fallback_cpu_s")
+COMMAND = ("cpu_s", "whole_simulated_us", "whole_cpu_s", "whole_fallback_cpu_s")
 
 
 class CostError(ValueError):
@@ -61,7 +62,7 @@ def printed(log, name, where):
 
 
 def deck_run(folder):
-    """CPU seconds and simulated microseconds of one deck run."""
+    """Analysis seconds (elapsed, so at least the CPU time) and simulated microseconds of one deck run."""
     log = (folder / "run.log").read_text()
     deck = (folder / "run.sp").read_text()
     times = ANALYSIS.findall(log)
@@ -73,7 +74,7 @@ def deck_run(folder):
 
 
 def command_run(folder):
-    """CPU seconds, whole-circuit simulated microseconds and their analysis CPU seconds of one command run."""
+    """CPU seconds, whole-circuit simulated microseconds and those runs' CPU seconds of one command run."""
     log = (folder / "command.log").read_text()
     cpu, simulated, whole, fallback = (printed(log, name, folder / "command.log") for name in COMMAND)
     return cpu, simulated, whole + fallback
@@ -150,7 +151,8 @@ def report(roots, title, command, wall):
                                   f"``{command}``.", wall])), "",
             f"CPU in all bench runs and faults: {sum(run.cpu for run in found):.0f} s in {len(found)} runs. "
             f"Dearest per simulated microsecond: {worst.config} {worst.bench} {worst.run}, "
-            f"{worst.per_us:.2f} s/us.", "",
+            f"{worst.per_us:.2f} s/us. A command bench's seconds are CPU time from rusage; a deck's are ngspice's "
+            f"analysis time, which is elapsed time and so at least its CPU time.", "",
             "Wall seconds of signoff's checks", "", table(["Config", "spec", "lvs", "faults", "All checks"], checks),
             "", "CPU seconds by bench", "", table(["Config", "Bench", "Runs", "CPU s", "Simulated us"], totals),
             "", "Every run", "",

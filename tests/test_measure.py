@@ -274,15 +274,13 @@ def test_rising_edges_count_each_rise_once():
         measure.rising_edges(times, values, 2.5, 1.0)
 
 
-def test_analysis_time_is_read_once():
-    log = "No. of Data Rows : 9\nTotal analysis time (seconds) = 12.5\nNote: done\n"
-    assert circuit.analysis_seconds(log) == 12.5
-    with pytest.raises(circuit.RunError):
-        circuit.analysis_seconds("No. of Data Rows : 9\n")
-    with pytest.raises(circuit.RunError):
-        circuit.analysis_seconds(log + log)
-    with pytest.raises(circuit.RunError):
-        circuit.analysis_seconds("Total analysis time (seconds) = fast\n")
+def test_batch_times_its_own_ngspice(tmp_path):
+    deck = "rc\nV1 a 0 pulse(0 1 0 1n 1n 1u 2u)\nR1 a b 1k\nC1 b 0 1n\n.control\ntran 1n 200u\necho done\n.endc\n.end\n"
+    log, cpu = circuit.batch_timed(tmp_path, "rc", deck)
+    assert "done" in log and 0 < cpu < 60
+    with pytest.raises(circuit.RunError) as error:
+        circuit.batch_timed(tmp_path, "broken", deck.replace("C1 b 0 1n", ".include nowhere.sp"))
+    assert error.value.cpu_s >= 0
 
 
 def test_cost_lines_add_the_runs(monkeypatch):
@@ -290,7 +288,7 @@ def test_cost_lines_add_the_runs(monkeypatch):
     monkeypatch.setattr(circuit, "FALLBACKS", [])
     monkeypatch.setattr(circuit, "cpu_seconds", lambda: 150.0)
     assert circuit.cost_lines(10.0) == ["cpu_s = 140", "whole_runs = 2", "whole_simulated_us = 23",
-                                        "whole_analysis_s = 140.5", "whole_fallbacks = 0",
+                                        "whole_cpu_s = 140.5", "whole_fallbacks = 0",
                                         "whole_fallback_cpu_s = 0"]
 
 
@@ -301,17 +299,19 @@ def fake_batch(message, decks):
         (folder / f"{name}.sp").write_text(text)
         if len(decks) == 1:
             (folder / f"{name}.log").write_text(f"doAnalyses: {message}\n")
-            raise circuit.RunError(f"ngspice reported an error: {message}")
+            error = circuit.RunError(f"ngspice reported an error: {message}")
+            error.cpu_s = 3.0
+            raise error
         (folder / f"{name}.txt").write_text("time vpri vrail irail ipri vamp\n0 0 3.3 0 0 0\n1e-6 0 3.3 0 0 0\n")
-        log = "Total analysis time (seconds) = 7\n"
+        log = "Total analysis time (seconds) = 9\n"
         (folder / f"{name}.log").write_text(log)
-        return log
+        return log, 7.0
     return batch
 
 
 def test_trap_run_stopped_on_time_step_is_run_with_gear(tmp_path, monkeypatch):
     decks = []
-    monkeypatch.setattr(circuit, "batch", fake_batch("TRAN:  Timestep too small; time = 3.18e-06", decks))
+    monkeypatch.setattr(circuit, "batch_timed", fake_batch("TRAN:  Timestep too small; time = 3.18e-06", decks))
     monkeypatch.setattr(circuit, "RUNS", [])
     monkeypatch.setattr(circuit, "FALLBACKS", [])
     text = ".option reltol=1e-4 method=trap\ntran 2n 1u\nwrdata ovem_run.txt vpri vrail irail ipri vamp\n"
@@ -320,13 +320,13 @@ def test_trap_run_stopped_on_time_step_is_run_with_gear(tmp_path, monkeypatch):
     assert "method=trap" in decks[0] and "method=gear" in decks[1] and "method=trap" not in decks[1]
     assert (tmp_path / "carrier_around_trap.log").read_text().startswith("doAnalyses: TRAN")
     assert (tmp_path / "carrier_around_trap.sp").exists()
-    assert len(circuit.FALLBACKS) == 1 and circuit.RUNS == [(1e-6, 7.0)]
+    assert circuit.FALLBACKS == [3.0] and circuit.RUNS == [(1e-6, 7.0)]
     assert circuit.cost_lines(0.0)[4] == "whole_fallbacks = 1"
 
 
 def test_other_errors_are_not_run_again(tmp_path, monkeypatch):
     decks = []
-    monkeypatch.setattr(circuit, "batch", fake_batch("no such vector vamp", decks))
+    monkeypatch.setattr(circuit, "batch_timed", fake_batch("no such vector vamp", decks))
     monkeypatch.setattr(circuit, "FALLBACKS", [])
     text = ".option reltol=1e-4 method=trap\ntran 2n 1u\nwrdata ovem_run.txt vpri vrail irail ipri vamp\n"
     with pytest.raises(circuit.RunError):

@@ -37,9 +37,7 @@ MISMATCH = re.compile(r"mismatch|\bagauss\b|\bgauss\b", re.I)
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
                     r"unable to open|undefined parameter|could not find", re.I | re.M)
 
-
-ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$", re.M)
-# simulated seconds and ngspice's analysis CPU seconds of each whole-circuit run of this process
+# simulated seconds and ngspice CPU seconds of each whole-circuit run of this process
 RUNS = []
 # CPU seconds of each trap run that stopped on its time step and was run again with gear
 FALLBACKS = []
@@ -188,21 +186,36 @@ wrdata ovem_run.txt vpri vrail irail ipri vamp
     return text, levels
 
 
-def batch(folder, name, text):
-    """One ngspice batch run of text as folder/name.sp; its log, or RunError when ngspice fails or reports an error."""
+def batch_timed(folder, name, text):
+    """One ngspice batch run of text as folder/name.sp: its log and the CPU seconds of that ngspice process alone,
+    or RunError, carrying cpu_s, when ngspice fails or reports an error. ngspice's own 'Total analysis time' is
+    elapsed time, so the CPU time is the child's rusage."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"OMP_NUM_THREADS": "1"})
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise RunError(f"ngspice exited {done.returncode} on {path}")
-    if ERRORS.search(log):
-        raise RunError(f"ngspice reported an error on {path}: {ERRORS.search(log).group(0).strip()}")
-    return log
+    log_path = folder / f"{name}.log"
+    with open(log_path, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=output,
+                                   stderr=subprocess.STDOUT, env=os.environ | {"OMP_NUM_THREADS": "1"})
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    log = log_path.read_text()
+    error = None
+    if process.returncode != 0:
+        error = RunError(f"ngspice exited {process.returncode} on {path}")
+    elif ERRORS.search(log):
+        error = RunError(f"ngspice reported an error on {path}: {ERRORS.search(log).group(0).strip()}")
+    if error:
+        error.cpu_s = cpu
+        raise error
+    return log, cpu
+
+
+def batch(folder, name, text):
+    """One ngspice batch run of text as folder/name.sp; its log, or RunError when ngspice fails or reports an error."""
+    return batch_timed(folder, name, text)[0]
 
 
 def run(folder, name, text, columns=COLUMNS):
@@ -217,45 +230,33 @@ def run(folder, name, text, columns=COLUMNS):
         final.unlink()
     path = folder / f"{name}.sp"
     method = f"method={METHOD}"
-    before = cpu_seconds()
     try:
-        log = batch(folder, name, text)
-    except RunError:
+        log, cpu = batch_timed(folder, name, text)
+    except RunError as error:
         failed = folder / f"{name}.log"
         if text.count(method) != 1 or not failed.exists() or not TIMESTEP.search(failed.read_text()):
             raise
-        FALLBACKS.append(cpu_seconds() - before)
+        FALLBACKS.append(error.cpu_s)
         for suffix in (".sp", ".log"):
             (folder / f"{name}{suffix}").replace(folder / f"{name}_{METHOD}{suffix}")
         if final.exists():
             final.unlink()
-        log = batch(folder, name, text.replace(method, f"method={FALLBACK}"))
+        log, cpu = batch_timed(folder, name, text.replace(method, f"method={FALLBACK}"))
     if not final.exists():
         raise RunError(f"ngspice wrote no data for {path}")
     table = read_table(final, columns)
-    RUNS.append((table["time"][-1], analysis_seconds(log, path)))
+    RUNS.append((table["time"][-1], cpu))
     return table, log
 
 
-def analysis_seconds(log, path="the log"):
-    """ngspice's CPU time of the analyses, from the one 'rusage time' line of a run's log."""
-    found = ANALYSIS.findall(log)
-    if len(found) != 1:
-        raise RunError(f"{path} has {len(found)} analysis time lines, expected one")
-    try:
-        return float(found[0])
-    except ValueError as error:
-        raise RunError(f"{path} has an analysis time that is not a number: {found[0]}") from error
-
-
 def cost_lines(started):
-    """The bench's CPU time and its whole-circuit runs' simulated time and analysis CPU time, as printed figures."""
+    """The bench's CPU time, and its whole-circuit runs' simulated time and ngspice CPU time, as printed figures."""
     simulated = sum(stop for stop, _ in RUNS)
-    analysis = sum(seconds for _, seconds in RUNS)
+    whole = sum(seconds for _, seconds in RUNS)
     return [f"cpu_s = {cpu_seconds() - started:.4g}",
             f"whole_runs = {len(RUNS)}",
             f"whole_simulated_us = {1e6 * simulated:.4g}",
-            f"whole_analysis_s = {analysis:.4g}",
+            f"whole_cpu_s = {whole:.4g}",
             f"whole_fallbacks = {len(FALLBACKS)}",
             f"whole_fallback_cpu_s = {sum(FALLBACKS):.4g}"]
 
