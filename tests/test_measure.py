@@ -386,3 +386,56 @@ def test_settling_band_and_input():
     table["vpri"][len(table["vpri"]) // 2] = math.nan
     with pytest.raises(measure.MeasureError):
         circuit.settling(table, levels)
+
+
+WHOLE_DECK = """ovem trial
+.include $ROOT/cells/ovem_core.sp
+.include $ROOT/cells/ovem.sp
+.option reltol=1e-4
+.param phase=0 sense=3.366
+Xdut vdd sense 0 clk t0 t1 t2 t3 t4 vref outp outn ovem
+.control
+tran 2n 1u
+let simulated_us = 1e6*time[length(time) - 1]
+echo simulated_us = $&simulated_us
+.endc
+.end
+"""
+
+
+def test_whole_deck_takes_the_header_merged_netlist_method_and_parameters(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib models.lib mos_tt\n.option seed=1 method=gear\n.param vdd=3.3\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt core a b\nXq1 c b e s npn13g2 le=0.9u\nXq2 c b e s npn13g2 le=0.9u\n.ends\n")
+    text = circuit.whole_deck(WHOLE_DECK, header, netlist, {"phase": "1", "sense": "3.6"})
+    lines = text.splitlines()
+    assert ".include $ROOT" not in text and f".include {circuit.ROOT}/cells/ovem.sp" in lines
+    assert lines.index(".option seed=1 method=gear") < lines.index(".option reltol=1e-4 method=trap")
+    assert f".include {tmp_path / 'cells_units_merged.spice'}" in lines
+    assert "m=2" in (tmp_path / "cells_units_merged.spice").read_text()
+    assert lines[-3:] == [".param phase=1", ".param sense=3.6", ".end"]
+    assert lines.index(".param phase=0 sense=3.366") < lines.index(".param phase=1")
+
+
+def test_whole_deck_refuses_what_it_cannot_place(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=3.3\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* empty\n")
+    for broken in (WHOLE_DECK.replace(".include $ROOT/cells/ovem_core.sp\n", ""),
+                   WHOLE_DECK.replace(".option reltol=1e-4", ".option reltol=1e-4 method=gear"),
+                   WHOLE_DECK.replace(".option reltol=1e-4\n", ""),
+                   WHOLE_DECK.replace(".end\n", "")):
+        with pytest.raises(circuit.RunError):
+            circuit.whole_deck(broken, header, netlist, {})
+    header.write_text(".param vdd=3.3\n.option seed=1\n.lib mc.lib mos_tt_mismatch\n")
+    with pytest.raises(circuit.RunError):
+        circuit.whole_deck(WHOLE_DECK, header, netlist, {})
+
+
+def test_printed_time():
+    assert circuit.printed_time("Note: x\nsimulated_us = 25.8\n") == pytest.approx(25.8e-6)
+    for log in ("simulated_us = 25.8\nsimulated_us = 25.8\n", "no time here\n", "simulated_us = long\n"):
+        with pytest.raises(circuit.RunError):
+            circuit.printed_time(log)

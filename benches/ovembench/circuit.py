@@ -26,6 +26,7 @@ SETTLE_BAND = 5e-3
 # left a state from which gmin stepping, source stepping and the transient all failed.
 OPTRAN = "optran 0 1 1 10n 40u 0"
 COLUMNS = ["time", "vpri", "vrail", "irail", "ipri", "vamp"]
+CORE_INCLUDE = ".include $ROOT/cells/ovem_core.sp"
 # Trapezoidal integration takes about 30% fewer steps than gear on these decks; the carrier bench at every
 # corner gave the same figures both ways (doc/run_cost.rst). At ff_cold trap stopped once on 'timestep too
 # small' where gear ran, so a run that stops so is run again with gear and counted in the cost lines.
@@ -218,6 +219,25 @@ def batch(folder, name, text):
     return batch_timed(folder, name, text)[0]
 
 
+def batch_with_fallback(folder, name, text, output=None):
+    """batch_timed, and once more with FALLBACK when the METHOD run stops on its time step; the failed run's deck
+    and log are kept as NAME_trap.sp and NAME_trap.log, and its CPU seconds go to FALLBACKS."""
+    folder = Path(folder)
+    method = f"method={METHOD}"
+    try:
+        return batch_timed(folder, name, text)
+    except RunError as error:
+        failed = folder / f"{name}.log"
+        if text.count(method) != 1 or not failed.exists() or not TIMESTEP.search(failed.read_text()):
+            raise
+        FALLBACKS.append(error.cpu_s)
+        for suffix in (".sp", ".log"):
+            (folder / f"{name}{suffix}").replace(folder / f"{name}_{METHOD}{suffix}")
+        if output is not None and output.exists():
+            output.unlink()
+        return batch_timed(folder, name, text.replace(method, f"method={FALLBACK}"))
+
+
 def run(folder, name, text, columns=COLUMNS):
     """One run whose deck writes its table with 'wrdata ovem_run.txt'; the table goes to folder/name.txt, so that
     runs in one folder may go side by side."""
@@ -228,25 +248,49 @@ def run(folder, name, text, columns=COLUMNS):
     text = text.replace("wrdata ovem_run.txt ", f"wrdata {final.name} ")
     if final.exists():
         final.unlink()
-    path = folder / f"{name}.sp"
-    method = f"method={METHOD}"
-    try:
-        log, cpu = batch_timed(folder, name, text)
-    except RunError as error:
-        failed = folder / f"{name}.log"
-        if text.count(method) != 1 or not failed.exists() or not TIMESTEP.search(failed.read_text()):
-            raise
-        FALLBACKS.append(error.cpu_s)
-        for suffix in (".sp", ".log"):
-            (folder / f"{name}{suffix}").replace(folder / f"{name}_{METHOD}{suffix}")
-        if final.exists():
-            final.unlink()
-        log, cpu = batch_timed(folder, name, text.replace(method, f"method={FALLBACK}"))
+    log, cpu = batch_with_fallback(folder, name, text, final)
     if not final.exists():
-        raise RunError(f"ngspice wrote no data for {path}")
+        raise RunError(f"ngspice wrote no data for {folder / name}.sp")
     table = read_table(final, columns)
     RUNS.append((table["time"][-1], cpu))
     return table, log
+
+
+def whole_deck(deck, header, netlist, parameters):
+    """A plain whole-circuit deck made to run as the deck builder's runs do: the corner's header and the merged
+    netlist in place of its one CORE_INCLUDE line, METHOD added to its one .option line, $ROOT resolved, and the
+    swept parameters set last, after the deck's own defaults."""
+    header_text = Path(header).read_text()
+    lines = deck.splitlines()
+    cores = [index for index, line in enumerate(lines) if line.strip() == CORE_INCLUDE]
+    options = [index for index, line in enumerate(lines) if line.lower().startswith(".option")]
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".end"]
+    if len(cores) != 1 or len(options) != 1 or len(ends) != 1 or ends[0] != len(lines) - 1:
+        raise RunError(f"a whole-circuit deck needs one '{CORE_INCLUDE}' line, one .option line and a final .end")
+    if "method" in lines[options[0]].lower():
+        raise RunError(f"the deck sets its own integration method: {lines[options[0]]}")
+    lines[options[0]] += f" method={METHOD}"
+    lines[cores[0]] = f"{header_text.rstrip()}\n.include {transient_netlist(header_text, netlist)}"
+    lines[-1:] = [f".param {name}={value}" for name, value in parameters.items()] + [".end"]
+    return "\n".join(lines).replace("$ROOT", str(ROOT)) + "\n"
+
+
+def printed_time(log, name="simulated_us"):
+    """The one 'simulated_us = N' line that a whole-circuit deck echoes, in seconds."""
+    found = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", log, re.M)
+    if len(found) != 1:
+        raise RunError(f"the run printed {name} {len(found)} times, expected once")
+    try:
+        return float(found[0]) * 1e-6
+    except ValueError as error:
+        raise RunError(f"{name} is not a number: {found[0]}") from error
+
+
+def run_deck(folder, name, text):
+    """One run of a whole-circuit deck that prints its own figures and simulated_us; its log."""
+    log, cpu = batch_with_fallback(folder, name, text)
+    RUNS.append((printed_time(log), cpu))
+    return log
 
 
 def cost_lines(started):
