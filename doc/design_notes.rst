@@ -279,11 +279,19 @@ Reference spread after the buffer change (open)
    floor at a fifth of XNO's density and its 30 uA output stage, against the 0.667% limit. The floor's distance
    from D2's working level under mismatch is the first suspect; no run has separated it yet.
 
-Dwell not quite settled (open)
+Dwell not quite settled
    With twice the carrier bench's 5.5 us dwell the crossing moved from 3.3035 V to 3.3027 V, -0.024% (``make
-   dwell``, tt, extracted core), against the 0.02% aimed at. On the drawing with the new buffer, timer and
-   reservoir it moved from 3.3031 V to 3.3024 V, -0.021% (doc/dwell.rst). A longer dwell would cost CI time at
-   every corner; not changed yet.
+   dwell``, tt, extracted core), against the 0.02% aimed at; on the drawing with the new buffer, timer and
+   reservoir, -0.021%. The dwell check now reads the settling itself from the doubled run: at tt, ss_cold and
+   ff_hot the slowest step, the +2% step of about 0.5 V of carrier, took 6.55 us to come within 5 mV, a time
+   constant of about 1.6 us, so each level is held 9.1 us, the last 2.5 us measured.
+
+First level measured before the carrier ran
+   Timed from that check, the first level was cut to 2.5 us, since it came out settled from its first
+   half-period. The carrier bench then found only three half-periods in the window at every corner: the legs
+   rest until the clock watch releases them, and the carrier starts about 0.93 us into the run. The check
+   counted the first level's settling from its first whole half-period, not from the run's start. It now counts
+   from the first zero crossing, and the first level is 3.75 us.
 
 Clamp inside the working range (open)
    The model bench's modulator runs show the clamp drawing 4 to 14 uA from VEA with VAMP near 1.0 V, only 1% of

@@ -439,3 +439,13 @@ def test_printed_time():
     for log in ("simulated_us = 25.8\nsimulated_us = 25.8\n", "no time here\n", "simulated_us = long\n"):
         with pytest.raises(circuit.RunError):
             circuit.printed_time(log)
+
+
+def test_whole_deck_method(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=3.3\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* empty\n")
+    assert ".option reltol=1e-4 method=gear" in circuit.whole_deck(WHOLE_DECK, header, netlist, {}, "gear")
+    with pytest.raises(circuit.RunError):
+        circuit.whole_deck(WHOLE_DECK, header, netlist, {}, "euler")

@@ -256,10 +256,10 @@ def run(folder, name, text, columns=COLUMNS):
     return table, log
 
 
-def whole_deck(deck, header, netlist, parameters):
+def whole_deck(deck, header, netlist, parameters, method=METHOD):
     """A plain whole-circuit deck made to run as the deck builder's runs do: the corner's header and the merged
-    netlist in place of its one CORE_INCLUDE line, METHOD added to its one .option line, $ROOT resolved, and the
-    swept parameters set last, after the deck's own defaults."""
+    netlist in place of its one CORE_INCLUDE line, the method added to its one .option line, $ROOT resolved, and
+    the swept parameters set last, after the deck's own defaults."""
     header_text = Path(header).read_text()
     lines = deck.splitlines()
     cores = [index for index, line in enumerate(lines) if line.strip() == CORE_INCLUDE]
@@ -269,7 +269,9 @@ def whole_deck(deck, header, netlist, parameters):
         raise RunError(f"a whole-circuit deck needs one '{CORE_INCLUDE}' line, one .option line and a final .end")
     if "method" in lines[options[0]].lower():
         raise RunError(f"the deck sets its own integration method: {lines[options[0]]}")
-    lines[options[0]] += f" method={METHOD}"
+    if method not in (METHOD, FALLBACK):
+        raise RunError(f"integration method {method} is neither {METHOD} nor {FALLBACK}")
+    lines[options[0]] += f" method={method}"
     lines[cores[0]] = f"{header_text.rstrip()}\n.include {transient_netlist(header_text, netlist)}"
     lines[-1:] = [f".param {name}={value}" for name, value in parameters.items()] + [".end"]
     return "\n".join(lines).replace("$ROOT", str(ROOT)) + "\n"
