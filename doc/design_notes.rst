@@ -284,7 +284,9 @@ Dwell not quite settled
    dwell``, tt, extracted core), against the 0.02% aimed at; on the drawing with the new buffer, timer and
    reservoir, -0.021%. The dwell check now reads the settling itself from the doubled run: at tt, ss_cold and
    ff_hot the slowest step, the +2% step of about 0.5 V of carrier, took 6.55 us to come within 5 mV, a time
-   constant of about 1.6 us, so each level is held 9.1 us, the last 2.5 us measured.
+   constant of about 1.6 us, so each level was held 9.1 us, the last 2.5 us measured. Checked again at 9.1 us
+   (doubled to 18.2 us, doc/dwell.rst) the crossing moved by -0.001% to -0.005%, but the step took 6.85 us
+   against a reference read further out, so each level is now held 9.4 us.
 
 First level measured before the carrier ran
    Timed from that check, the first level was cut to 2.5 us, since it came out settled from its first

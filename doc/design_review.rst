@@ -166,7 +166,8 @@ from the schematic unless they say otherwise.
    * - DR24
      - Three sequential 50 us regulation runs would take 27 to 40 minutes a corner.
      - medium
-     - Each whole-circuit run is held near 25 us simulated; since DR42, two runs a corner.
+     - Two whole-circuit runs a corner since DR42, each level held as long as ``make dwell`` measured it to
+       settle (first level 3.75 us, each step 9.1 us).
      - regulation; ``doc/run_cost_table.rst``
    * - DR25
      - A window under about 13 mV leaves some samples with REST held for good.
@@ -201,9 +202,11 @@ Figures quoted here come from the extracted core.
      - high
      - MOS fingers merged into one device of m fingers in ``layout/extracted.py``; npn13G2 units merged in the
        whole-circuit deck builder, which refuses a header that draws mismatch; trapezoidal integration in
-       the whole-circuit command benches; regulation in two whole-circuit runs; linesens a core-level dc run.
-     - carrier at every corner before and after, and against a run at a seven times tighter step tolerance,
-       in ``doc/run_cost.rst``; the CPU table of a clean make test in ``doc/run_cost_table.rst``
+       the whole-circuit runs, with a gear rerun of a run that stops on its time step (ff_cold, clockstop);
+       clockstop and latestart run through the same builder; regulation in two whole-circuit runs; linesens
+       a core-level dc run.
+     - carrier at tt, ss_cold and ff_hot before and after, and against a run at a seven times tighter step
+       tolerance, in ``doc/run_cost.rst``; the CPU table of a clean make test in ``doc/run_cost_table.rst``
    * - DR46
      - One work item held the run cost and four circuit repairs, each an hour or more of runs.
      - medium

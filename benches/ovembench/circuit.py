@@ -11,11 +11,10 @@ from . import measure
 ROOT = Path(__file__).resolve().parents[2]
 SET_POINT = 3.3
 TARGET_PEAK = 0.7
-# make dwell at tt, ss_cold and ff_hot: the carrier starts about 1 us into the run, settled from its first
-# half-period, and the slowest step (+2%, a 0.5 V carrier step) takes 6.55 us to come within SETTLE_BAND;
-# each adds MEASURE
+# make dwell at tt, ss_cold and ff_hot (doc/dwell.rst): the carrier starts settled about 1.05 us into the run,
+# and the slowest step (+2%, a 0.5 V carrier step) takes 6.85 us to come within SETTLE_BAND; each adds MEASURE
 FIRST_DWELL = 3.75e-6
-DWELL = 9.1e-6
+DWELL = 9.4e-6
 MEASURE = 2.5e-6
 EDGE = 0.2e-6
 # half-period band for settling, about 0.02% of the rail through the transfer gain of 7.3

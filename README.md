@@ -161,13 +161,16 @@ extracted MOS fingers that share gate, bulk, diffusion nets, width and length me
 device of m fingers, with the fingers' diffusion areas and perimeters averaged (238 MOS become 89 instances). The
 kit's MOS scales its currents, charges and mismatch with m as it would for separate fingers.
 
-The whole-circuit benches (carrier, regulation, startcarrier, highrail, model, setpoint, dwell) go two steps
+The whole-circuit benches (carrier, regulation, startcarrier, highrail, clockstop, latestart, model, setpoint,
+dwell) go two steps
 further in the deck that `benches/ovembench/circuit.py` builds: npn13G2 instances on the same nets and size in
-one subcircuit become one instance of m units (the 192 and 24 units of the bandgap pair), and the transient uses
-trapezoidal integration. The deck builder refuses a header that draws mismatch, because the kit draws each
+one subcircuit become one instance of m units (the bandgap pair's 192 and 24 units and the output diode's 16),
+and the transient uses trapezoidal integration. The deck builder refuses a header that draws mismatch, because the kit draws each
 npn13G2 instance's area on its own and merged units would share one draw; the mismatch benches keep every unit.
 A trapezoidal run that stops on 'timestep too small' is run again with gear, its log kept beside the new one
-as NAME_trap.log, and counted in the bench's whole_fallbacks and whole_fallback_cpu_s lines. The carrier bench
+as NAME_trap.log, and counted in the bench's whole_fallbacks and whole_fallback_cpu_s lines. clockstop and
+latestart are plain decks that `benches/wholedeck.py` runs on that netlist and integration; clockstop starts
+with gear, because trap stopped after a restart in three of its four runs at tt. The carrier bench
 gives the same figures before and after these cuts at tt, ss_cold and ff_hot (`doc/run_cost.rst`).
 
 ## Use
