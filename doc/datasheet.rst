@@ -443,11 +443,13 @@ The rows whose limit is 1.0 give the highest of OUTP, OUTN and VAMP as a fractio
 
 Records were made outside CI, each from the extracted core with its own command. On the present drawing,
 ``make trim-mismatch`` (20 samples trimmed at 27 C, a core-level DC run with the modulator) lands every sample
-within 0.12% at 27 C, 0.23% at -40 C and 0.40% at 125 C, and ``make dwell`` (tt) shows that doubling the carrier
-bench's 5.5 us dwell moves the crossing by -0.021%, so the bench's dwell leaves about 0.7 mV of history on the
-crossing. ``make crossings`` (doc/crossings.rst) meets every row that applies in the 23 of its 25 runs that finished,
-edge_overshoot at ff_cold included (0.234 V); the carrier bench at ss_hot and ss_bcs did not finish on the
-present drawing and stays pending. ``make mismatch300`` (300 samples at tt) was made on an earlier drawing, before the
+within 0.12% at 27 C, 0.23% at -40 C and 0.40% at 125 C. ``make dwell`` (doc/dwell.rst, tt, ss_cold and ff_hot,
+made at 9.1 us a level) shows that doubling the dwell moves the crossing by -0.001% to -0.005%, and the slowest
+step settles within 5 mV in 6.85 us, so the carrier bench holds each level 9.4 us. ``make crossings``
+(doc/crossings.rst, made at the 9.1 us dwell) finished all 25 runs and meets every row that applies, the carrier
+bench at ss_hot and ss_bcs included; function_tt, the window for tt, reads 7.07 V/V at ss_hot and 7.20 V/V at
+ff_hot_low, where the all-corner row function holds.
+``make mismatch300`` (300 samples at tt) was made on an earlier drawing, before the
 buffer's output stage, its slew floor and the reference-good timer changed, and has not been rerun: a sigma
 over mean of 0.541%, a 3 sigma of 1.624%, a farthest sample 1.465% from the mean, and RGOOD high in all 300.
 

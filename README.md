@@ -79,17 +79,15 @@ otherwise. A blank cell is a corner that the row does not name.
 
 Records made outside CI, each with its command, from the extracted core. On the present drawing:
 `doc/trim_mismatch.rst` (`make trim-mismatch`, 20 samples trimmed at 27 C, a core-level DC run with the
-modulator) lands every sample within 0.12% at 27 C, 0.23% at -40 C and 0.40% at 125 C, and `doc/dwell.rst`
-(`make dwell`, tt) shows that doubling the carrier bench's 5.5 us dwell moves the crossing by -0.021%, slightly
-more than the 0.02% aimed at, so the bench's dwell leaves about 0.7 mV of history on the crossing.
-`doc/crossings.rst` (`make crossings`) holds each block's shortest bench at the five crossings of the ranges.
-Every row that applies is met in the 23 runs that finished, edge_overshoot at ff_cold included (0.234 V against
-0.35 V; it read 0.360 V before the VAMP reservoir was doubled). The carrier bench at ss_hot and ss_bcs has no
-figures on the present drawing: its second run stopped at the operating point (ss_hot) and with 'timestep too
-small' (ss_bcs); the same decks ran to the end once the direct newton step was skipped, but the reruns, at low priority, timed out
-beside a CI run, so the item stays in `signoff/pending`. The 23 runs were made before that operating-point change,
-and each converged at its operating point. function_tt, the typical row, is listed there too; it reads 7.09 V/V
-at ff_hot_low, where the all-corner row function holds.
+modulator) lands every sample within 0.12% at 27 C, 0.23% at -40 C and 0.40% at 125 C. `doc/dwell.rst` (`make
+dwell` at tt, ss_cold and ff_hot, made with the first level at 3.75 us and 9.1 us a level) shows that doubling
+both moves the crossing by -0.001% to -0.005%; the carrier starts about 1.05 us into the run, settled, and the
+slowest step takes 6.85 us to come within 5 mV, so the bench holds each level 9.4 us, the last 2.5 us measured
+(`doc/run_cost.rst`). `doc/crossings.rst` (`make crossings`, made at the 9.1 us dwell) holds each block's shortest
+bench at the five crossings of the ranges; all 25 runs finished, and every row that applies is met, the carrier
+bench at ss_hot and ss_bcs included. At ff_cold both carrier runs stopped with trap and ran again with gear.
+function_tt, the window for tt, is printed at every corner that the carrier bench runs; it reads 7.07 V/V at
+ss_hot and 7.20 V/V at ff_hot_low, where the all-corner row function holds.
 `doc/mismatch300.rst` (`make mismatch300`, 300 samples at tt) was made on an earlier drawing, before the
 buffer's output stage, its slew floor and the reference-good timer changed, and has not been rerun: sigma over
 mean 0.541%, 3 sigma 1.624%, farthest sample 1.465% from the mean, RGOOD high in all 300.
