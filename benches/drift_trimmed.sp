@@ -49,7 +49,10 @@ while index < 32
   let index = index + 1
 end
 echo code = $&best
-alter vcode dc = $&best
+* a fresh operating point after the code sweep left VREF near 2.3 V at -40 C; reset clears that state
+set chosen = "$&best"
+reset
+alter vcode dc = $chosen
 
 dc temp -40 125 1
 meas dc vmax max v(vref)

@@ -7,8 +7,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from ovembench import circuit, measure, stress
 
 RAIL = 3.6
-STOP = 15e-6
-MEASURE_FROM = 10e-6
+# from the operating point the carrier starts about 1.05 us in and is within 5 mV of its plateau by 1.8 us
+# at tt, ss_cold and ff_hot (make test, 15 us runs); the highest node over VDD was the same by 4.5 us
+STOP = 4.5e-6
+MEASURE_FROM = 2e-6
 COLUMNS = ["time", "vpri", "vrail", "outp", "outn", "vamp"]
 
 

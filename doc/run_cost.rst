@@ -7,7 +7,7 @@ from the extracted ovem_core with the other cells as schematics. CPU seconds are
 machine runs well above the CPU time (two copies of one deck on one core: 15.0 s each against 7.5 s of CPU).
 The CPU table of a clean ``make test``, printed by ``benches/run_cost.py``, is ``doc/run_cost_table.rst``.
 
-All runs on this page were made on the same 8-core machine, with six to twelve other simulations beside them.
+All runs on this page were made on the same 8-core machine, with up to twelve other simulations beside them.
 The 4 us profile below took 1.6 to 1.9 times the CPU seconds of the same trial on the machine of an earlier
 session, so only the figures of one table are compared with one another.
 
@@ -88,7 +88,130 @@ tt,ss_cold,ff_hot -j3`` each, with the before run's netlist filter and deck buil
 the after run's first deck with gear and trtol=1 (seven times tighter than the default 7), measured by the
 carrier bench's own code; it bears only on the figures of the first run.
 
-@@CARRIER@@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - tt tight
+     - ss_cold before
+     - ss_cold after
+     - ss_cold tight
+     - ff_hot before
+     - ff_hot after
+     - ff_hot tight
+   * - Peak at 3.3 V, V
+     - 0.682159
+     - 0.682563
+     - 0.682556
+     - 0.582415
+     - 0.58292
+     - 0.582902
+     - 0.834784
+     - 0.835041
+     - 0.83505
+   * - 0.7 V crossing, V
+     - 3.30219
+     - 3.30214
+     -
+     - 3.31552
+     - 3.31545
+     -
+     - 3.28105
+     - 3.28101
+     -
+   * - Transfer gain, V/V
+     - 7.40136
+     - 7.40263
+     -
+     - 7.49044
+     - 7.49255
+     -
+     - 7.19085
+     - 7.19117
+     -
+   * - Peak 2% below, V
+     - 0.217421
+     - 0.217395
+     -
+     - 0.211831
+     - 0.211833
+     -
+     - 0.231313
+     - 0.231324
+     -
+   * - Peak 2% above, V
+     - 1.17874
+     - 1.17878
+     -
+     - 1.18565
+     - 1.18579
+     -
+     - 1.15907
+     - 1.15913
+     -
+   * - Duty, %
+     - 49.9621
+     - 49.962
+     - 49.9621
+     - 49.9686
+     - 49.9686
+     - 49.9687
+     - 49.9512
+     - 49.9514
+     - 49.9514
+   * - Supply current, mA
+     - 0.252351
+     - 0.252431
+     - 0.252382
+     - 0.185075
+     - 0.185156
+     - 0.185123
+     - 0.359012
+     - 0.359072
+     - 0.359019
+   * - Edge overshoot, V
+     - 0.190995
+     - 0.19003
+     - 0.187996
+     - 0.155038
+     - 0.154922
+     - 0.153345
+     - 0.228976
+     - 0.227011
+     - 0.224542
+   * - VAMP swing, V
+     - 0.318524
+     - 0.317066
+     - 0.316417
+     - 0.277329
+     - 0.276775
+     - 0.275857
+     - 0.365787
+     - 0.363576
+     - 0.362838
+   * - Bench CPU, s
+     - 2562
+     - 794.1
+     - 589.3
+     - 2680
+     - 827.2
+     - 616.9
+     - 2304
+     - 729.8
+     - 497.1
+
+The crossing moves by at most 0.0021% (ss_cold) and the set-point peak by at most 0.51 mV, the peaks 2%
+either side by at most 0.14 mV, the transfer gain by 0.03%, the duty cycle by 0.0002 points and the supply
+current by 0.08 uA. Edge overshoot and VAMP swing move by up to 1.97 and 2.21 mV (ff_hot), but at every corner
+the after run is the nearer to the tight run: overshoot 2.03, 1.58 and 2.47 mV above it after, against 3.00,
+1.69 and 4.43 mV before; VAMP swing 0.65, 0.92 and 0.74 mV after, against 2.11, 1.47 and 2.95 mV before. The
+after run's set-point peak is within 0.02 mV of the tight run at each corner.
+
+The bench's CPU fell from 2,562, 2,680 and 2,304 s to 794, 827 and 730 s, 3.2 times less: 12.8, 13.3 and 11.8 s
+per simulated microsecond after, against 41, 43 and 37 before. The tight run's first deck alone took 589, 617
+and 497 s. No run of the after bench fell back to gear.
 
 Clockstop and latestart
 -----------------------
@@ -144,14 +267,54 @@ costs less than trap and its rerun in three runs of four, so clockstop starts wi
 Dwell and settling
 ------------------
 
-@@DWELL@@
+``make dwell`` (``doc/dwell.rst``) runs the carrier bench's first deck at its timing and at twice it, at tt,
+ss_cold and ff_hot, and reads the settling from the doubled run with a 5 mV band, about 0.02% of the rail through
+the transfer gain. Made with the first level at 3.75 us and 9.1 us a level (doubled to 7.5 and 18.2 us):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Crossing shift, doubled
+     - Carrier settled from the start
+     - Slowest step settled
+     - CPU, s
+   * - tt
+     - -0.0015%
+     - 1.053 us
+     - 6.853 us
+     - 891
+   * - ss_cold
+     - -0.0046%
+     - 1.053 us
+     - 6.853 us
+     - 979
+   * - ff_hot
+     - -0.0012%
+     - 1.054 us
+     - 6.854 us
+     - 851
+
+The carrier starts at its first zero crossing, about 1.05 us into the run, already within the band, so the first
+level needs 1.05 + 2.5 = 3.55 us and is 3.75 us. The slowest step is the +2% step, about 0.5 V of carrier, with a
+time constant near 1.6 us; the times are the ends of half-periods, which is why the three corners agree. With the
+2.5 us window each level needs 9.35 us and is now 9.4 us. An earlier check at 5.5 us a level (doubled to 11 us)
+read 6.55 us for the same step against a reference taken nearer the step, and the crossing moved by -0.018% to
+-0.046%; the 9.1 us timing came from it. The 2.5 us first level taken from that check measured before the
+carrier had started (design notes).
 
 Crossings
 ---------
 
-@@CROSSINGS@@
+``make crossings`` (``doc/crossings.rst``, made at the 9.1 us dwell) ran all 25 benches, two at a time, beside
+the runs above. Every row that applies is met. The carrier bench at ss_hot and ss_bcs, which did not finish
+before, took 771 and 792 s of CPU. At ff_cold both carrier runs stopped with trap on the merged 192-unit
+instance and ran again with gear: 1,518 s in all, 230 s of it in the stopped runs. function_tt, the window for
+tt, reads 7.07 V/V at ss_hot and 7.20 V/V at ff_hot_low, where the all-corner row function holds.
 
 make run
 --------
 
-@@RUN@@
+``make run`` from a fresh clone on this machine, with four other simulations beside it: 45.7 s of wall time and
+46.5 s of CPU, drawing and extracting the core included. The setpoint bench printed a peak of 0.68298 V and a
+duty cycle of 49.962% at tt, code 16 (33.4 s of CPU for 3.75 simulated us).

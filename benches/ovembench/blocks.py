@@ -36,9 +36,10 @@ def trim_lines(code, high):
 
 
 def run_deck(folder, name, text):
-    """One ngspice batch run in folder; its log, or BlockError when ngspice fails or reports an error."""
+    """One ngspice batch run in folder, again with gear if a trapezoidal run stops on its time step; its log, or
+    BlockError when ngspice fails or reports an error."""
     try:
-        return circuit.batch(folder, name, text)
+        return circuit.batch_with_fallback(folder, name, text)[0]
     except circuit.RunError as error:
         raise BlockError(str(error)) from error
 
@@ -254,8 +255,8 @@ def modulator_deck(header, netlist, temperature, levels, nbias, vref, rail=circu
 .include {circuit.ROOT}/benches/transformer.sp
 
 * the direct newton step from zero ends in nan at ss_cold and spoils the later steps, so the
-* operating point starts with gmin stepping
-.option noopiter
+* operating point starts with gmin stepping; trapezoidal, as the whole-circuit runs
+.option noopiter method={circuit.METHOD}
 
 Vsupply vdd 0 {rail:.6f}
 

@@ -39,7 +39,8 @@ ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) abo
 
 # simulated seconds and ngspice CPU seconds of each whole-circuit run of this process
 RUNS = []
-# CPU seconds of each trap run that stopped on its time step and was run again with gear
+# CPU seconds of each trap run of this process, whole-circuit or block, that stopped on its time step and was
+# run again with gear
 FALLBACKS = []
 
 

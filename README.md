@@ -175,7 +175,7 @@ gives the same figures before and after these cuts at tt, ss_cold and ff_hot (`d
 
 | Command | What it does |
 |---|---|
-| `make run` | draws and extracts the core, then runs the setpoint bench at tt: one whole-circuit run at 3.3 V, code 16, printing the carrier peak (peak_v) and the duty cycle (duty_pct); @@ of wall time from a fresh clone on 8 cores. The transfer gain is the carrier bench's, in `make test` |
+| `make run` | draws and extracts the core, then runs the setpoint bench at tt: one whole-circuit run at 3.3 V, code 16, printing the carrier peak (peak_v) and the duty cycle (duty_pct); 46 s of wall time from a fresh clone on 8 cores, with the core drawn and extracted (`doc/run_cost.rst`). The transfer gain is the carrier bench's, in `make test` |
 | `make test` | regenerates the generated netlists and checks them against the committed ones, runs the tests of the project's measurement and netlist code, draws the core and checks its rules, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make gds`, `make extracted` | draws the core; writes the extracted netlist that the rows simulate |
 | `make rules`, `make layout-plot` | the project's LU.b and wide-line checks on the GDS; the layout plot |
