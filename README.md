@@ -37,44 +37,44 @@ otherwise. A blank cell is a corner that the row does not name.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Set-point error after trim | within 1.5% | 0.073% (code 16) | -0.099% (code 13) | -0.234% (code 17) | regulation |
-| Transfer gain | 7.22 to 7.98 (tt), 6.46 to 8.74 | 7.32 V/V | 7.44 V/V | 7.12 V/V | carrier |
-| Carrier peak at 3.3 V, code 16 | | 0.678 V | 0.576 V | 0.829 V | carrier |
-| 0.7 V crossing, code 16 | | 3.3025 V | 3.3160 V | 3.2812 V | carrier |
-| Carrier 2% below and above the crossing | 0.2 and 1.2 V within 0.15 V | 0.222, 1.168 V | 0.222, 1.172 V | 0.235, 1.153 V | carrier |
+| Set-point error after trim | within 1.5% | 0.061% (code 16) | -0.117% (code 13) | -0.249% (code 17) | regulation |
+| Transfer gain | 7.22 to 7.98 (tt), 6.46 to 8.74 | 7.40 V/V | 7.50 V/V | 7.19 V/V | carrier |
+| Carrier peak at 3.3 V, code 16 | | 0.683 V | 0.583 V | 0.835 V | carrier |
+| 0.7 V crossing, code 16 | | 3.3021 V | 3.3154 V | 3.2810 V | carrier |
+| Carrier 2% below and above the crossing | 0.2 and 1.2 V within 0.15 V | 0.217, 1.179 V | 0.212, 1.186 V | 0.231, 1.159 V | carrier |
 | Duty cycle at the primary | 49 to 51% | 49.96% | 49.97% | 49.95% | carrier |
-| Edge overshoot over the plateau, set point | 0.35 V | 0.192 V | 0.157 V | 0.229 V | carrier |
-| VAMP swing, set point | 0.7 V | 0.323 V | 0.286 V | 0.371 V | carrier |
-| Supply current less the primary's net current | 0.5 mA at tt | 0.253 mA | | | carrier |
+| Edge overshoot over the plateau, set point | 0.35 V | 0.190 V | 0.155 V | 0.227 V | carrier |
+| VAMP swing, set point | 0.7 V | 0.317 V | 0.277 V | 0.363 V | carrier |
+| Supply current less the primary's net current | 0.5 mA at tt | 0.252 mA | | | carrier |
 | Reference drift, code 16, box method | 60 ppm/C at tt | 8.0 ppm/C | | | drift |
-| Reference drift after trim at 27 C | 40 ppm/C (stretch) | 8.0 ppm/C | | | drift_trimmed |
-| Reference spread, sigma over mean, 30 seeds | 0.667% | 0.570% | | | mismatch |
+| Reference drift after trim at 27 C | 40 ppm/C (stretch) | @@DT | | | drift_trimmed |
+| Reference spread, sigma over mean, 30 seeds | 0.667% | 0.431% | | | mismatch |
 | RGOOD high under mismatch, 30 seeds | every sample | 30 of 30 | | | mismatch |
-| Start-up error 50 us after 3.0 V, worse of 10 us and 1 ms ramps | 0.5% | 0.029% | 0.00019% | 0.062% | startup |
+| Start-up error 50 us after 3.0 V, worse of 10 us and 1 ms ramps | 0.5% | 0.030% | 0.00019% | 0.062% | startup |
 | Final VREF of the start-up bench | 1.0 to 1.07 V | 1.0332 V | 1.0351 V | 1.0292 V | startup |
 | Amplifier phase margin in its network, loaded | 55 deg | 71.9 deg | 72.6 deg | 71.7 deg | loop_gain |
 | Buffer phase margin, VREF pin open and at 50 pF | 55 deg | 83.1 deg | 85.7 deg | 78.9 deg | refbuf_loop |
 | Reference supply rejection, 1 Hz to 10 kHz | 40 dB (stretch) | 47.7 dB | 46.7 dB | 48.3 dB | psrr |
-| Reference line sensitivity, core with its load, VDD stepped 1% | 2 mV/V | 1.52 mV/V | 1.73 mV/V | 1.64 mV/V | linesens |
-| Network ratio 1 + Rf/R1, read on its resistors | 30.69 to 31.31 | @@ | @@ | @@ | closed_gain |
+| Reference line sensitivity, core with its load, VDD stepped 1% | 2 mV/V | 1.48 mV/V | 1.60 mV/V | 1.57 mV/V | linesens |
+| Network ratio 1 + Rf/R1, read on its resistors | 30.69 to 31.31 | 31.000 | 31.000 | 31.000 | closed_gain |
 | Reference noise, 10 Hz to 100 kHz, estimate from .noise | none (stretch) | 64 uV | 59 uV | 72 uV | noise |
-| Primary before RGOOD, 10 us ramp, pin open and 50 pF | 0.2 V | 16 uV | 14 uV | 11 uV | startcarrier |
+| Primary before RGOOD, 10 us ramp, pin open and 50 pF | 0.2 V | 17 uV | 16 uV | 11 uV | startcarrier |
 | RGOOD rises per start | exactly once | 1 | 1 | 2 (unmet) | startcarrier |
-| VREFI over its final value during start-up, pin open and 50 pF | 1% | 0.09, 0.07% | 0.12, 0.37% | 0.12, 0.05% | startcarrier |
+| VREFI over its final value during start-up, pin open and 50 pF | 1% | 0.09, 0.07% | 0.11, 0.37% | 0.12, 0.05% | startcarrier |
 | OUTP, OUTN and VAMP over VDD during start-up | 0.05 V | 0 V | 0 V | 0 V | startcarrier |
 | Carrier within 0.05 V of its settled value | 24 us | 17.0 us | 21.7 us | 16.5 us | startcarrier |
-| Largest gate voltage of any MOS, start-up on 3.3 V | 3.3 V (out of reach) | 3.606 V | 3.603 V | 3.606 V | startcarrier |
-| Largest drain-source voltage of any MOS, start-up | 3.3 V (out of reach) | 3.714 V | 3.742 V | 3.631 V | startcarrier |
-| Carrier peak, rail and SENSE at 3.6 V | 1.55 V | 1.296 V | 1.250 V | 1.364 V | highrail |
-| OUTP, OUTN and VAMP over VDD at 3.6 V | 1.0 | 0.450 | 0.436 | 0.464 | highrail |
-| Largest gate voltage of any MOS at 3.6 V | 3.6 V (out of reach) | 3.913 V | 3.936 V | 3.913 V | highrail |
-| Largest drain-source voltage of any MOS at 3.6 V | 3.6 V (out of reach) | 4.020 V | 4.056 V | 3.937 V | highrail |
+| Largest gate voltage of any MOS, start-up on 3.3 V | 3.3 V (out of reach) | 3.609 V | 3.604 V | 3.609 V | startcarrier |
+| Largest drain-source voltage of any MOS, start-up | 3.3 V (out of reach) | 3.717 V | 3.750 V | 3.632 V | startcarrier |
+| Carrier peak, rail and SENSE at 3.6 V | 1.55 V | @@HP | highrail |
+| OUTP, OUTN and VAMP over VDD at 3.6 V | 1.0 | @@HN | highrail |
+| Largest gate voltage of any MOS at 3.6 V | 3.6 V (out of reach) | @@HG | highrail |
+| Largest drain-source voltage of any MOS at 3.6 V | 3.6 V (out of reach) | @@HD | highrail |
 | VBG error where RGOOD is high, rail 1.0 to 3.3 V | 0.5% | 0.091% | 0.067% | 0.153% | railsweep |
 | Lowest rail with RGOOD high | 3.0 V | 2.84 V | 2.85 V | 2.83 V | railsweep |
-| OUTP, OUTN and VAMP over VDD, clock stopped 1.1 to 10 us, both phases, plus 2% and full scale | 1.0 | 0.501 | 0.563 | 0.470 | clockstop |
-| Carrier while the rail ramps and CLK starts 20 us late | 0.2 V | 16 uV | 14 uV | 12 uV | latestart |
-| Running carrier 4 to 6 us after the late clock | 0.2 to 1.2 V | 0.681 V | 0.586 V | 0.829 V | latestart |
-| Loop model's transfer gain against the transistors' | 5% | 1.71% | 0.96% | 1.86% | model |
+| OUTP, OUTN and VAMP over VDD, clock stopped 1.1 to 10 us, both phases, plus 2% and full scale | 1.0 | 0.501 | 0.562 | 0.470 | clockstop |
+| Carrier while the rail ramps and CLK starts 20 us late | 0.2 V | 17 uV | 16 uV | 12 uV | latestart |
+| Running carrier 4 to 6 us after the late clock | 0.2 to 1.2 V | 0.681 V | 0.587 V | 0.829 V | latestart |
+| Loop model's transfer gain against the transistors' | 5% | @@MG | model |
 | Area of the drawn core | none (stretch) | 93,795 um2 (bounding box) | | | ovem_core layout |
 
 Records made outside CI, each with its command, from the extracted core. On the present drawing:
@@ -134,7 +134,7 @@ side, and clears the divide-by-two. The clock watch asserts REST while RGOOD is 
 without a CLK edge, and releases it on a falling CLK edge after five edges. RGOOD, from ovem_refgood, rises once
 VREFI has stayed within about 25 mV of VBG for about 7 us, the rail is above about 2.84 V against VBG and the
 loop has headroom; it has hysteresis and rises once per start (startcarrier, rgood_once). The primary sees no
-carrier until then (start_at_rest) and the carrier settles within 0.05 V by 17.6 to 17.8 us of a 10 us ramp at
+carrier until then (start_at_rest) and the carrier settles within 0.05 V by 15.9 to 17.0 us of a 10 us ramp at
 tt (start_settled). On a high rail the clamp in the modulator senses VAMP against VREF and pulls VEA down, holding
 the carrier at 1.30 V at tt (highrail). At the set point the primary overshoots the plateau at each edge and
 VAMP swings with the load; the carrier bench prints both (edge_overshoot, vamp_swing).
