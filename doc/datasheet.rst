@@ -165,37 +165,37 @@ Layout means the drawn core itself. The loop model's figures are in their own se
      - Run
    * - Set-point error after trim
      - within 1.5%
-     - 0.073% (code 16)
-     - -0.099% (code 13)
-     - -0.234% (code 17)
+     - 0.061% (code 16)
+     - -0.117% (code 13)
+     - -0.249% (code 17)
      - extraction and schematic
      - make test, regulation
    * - Transfer gain
      - 7.22 to 7.98 (tt), 6.46 to 8.74
-     - 7.32 V/V
-     - 7.44 V/V
-     - 7.12 V/V
+     - 7.40 V/V
+     - 7.50 V/V
+     - 7.19 V/V
      - extraction and schematic
      - make test, carrier
    * - Carrier peak at 3.3 V, code 16
      -
-     - 0.678 V
-     - 0.576 V
-     - 0.829 V
+     - 0.683 V
+     - 0.583 V
+     - 0.835 V
      - extraction and schematic
      - make test, carrier
    * - 0.7 V crossing, code 16
      -
-     - 3.3025 V
-     - 3.3160 V
-     - 3.2812 V
+     - 3.3021 V
+     - 3.3154 V
+     - 3.2810 V
      - extraction and schematic
      - make test, carrier
    * - Carrier 2% below and above the crossing
      - 0.2 and 1.2 V within 0.15 V
-     - 0.222, 1.168 V
-     - 0.222, 1.172 V
-     - 0.235, 1.153 V
+     - 0.217, 1.179 V
+     - 0.212, 1.186 V
+     - 0.231, 1.159 V
      - extraction and schematic
      - make test, carrier
    * - Duty cycle at the primary
@@ -207,21 +207,21 @@ Layout means the drawn core itself. The loop model's figures are in their own se
      - make test, carrier
    * - Edge overshoot over the plateau, set point
      - 0.35 V
-     - 0.192 V
-     - 0.157 V
-     - 0.229 V
+     - 0.190 V
+     - 0.155 V
+     - 0.227 V
      - extraction and schematic
      - make test, carrier
    * - VAMP swing, set point
      - 0.7 V
-     - 0.323 V
-     - 0.286 V
-     - 0.371 V
+     - 0.317 V
+     - 0.277 V
+     - 0.363 V
      - extraction and schematic
      - make test, carrier
    * - Supply current less the primary's net current
      - 0.5 mA at tt
-     - 0.253 mA
+     - 0.252 mA
      -
      -
      - extraction and schematic
@@ -242,7 +242,7 @@ Layout means the drawn core itself. The loop model's figures are in their own se
      - make test, drift_trimmed
    * - Reference spread, sigma over mean, 30 seeds
      - 0.667%
-     - 0.570%
+     - 0.431%
      -
      -
      - extraction
@@ -256,7 +256,7 @@ Layout means the drawn core itself. The loop model's figures are in their own se
      - make test, mismatch
    * - Start-up error 50 us after 3.0 V, worse of 10 us and 1 ms ramps
      - 0.5%
-     - 0.029%
+     - 0.030%
      - 0.00019%
      - 0.062%
      - extraction
@@ -291,16 +291,16 @@ Layout means the drawn core itself. The loop model's figures are in their own se
      - make test, psrr
    * - Reference line sensitivity
      - 2 mV/V
-     - 1.52 mV/V
-     - 1.73 mV/V
-     - 1.64 mV/V
+     - 1.48 mV/V
+     - 1.60 mV/V
+     - 1.57 mV/V
      - extraction and schematic
      - make test, linesens
    * - Network ratio 1 + Rf/R1, read on its resistors
      - 30.69 to 31.31
-     - @@
-     - @@
-     - @@
+     - 31.000
+     - 31.000
+     - 31.000
      - extraction
      - make test, closed_gain
    * - Reference noise, 10 Hz to 100 kHz, estimate from .noise
@@ -312,8 +312,8 @@ Layout means the drawn core itself. The loop model's figures are in their own se
      - make test, noise
    * - Primary before RGOOD, 10 us ramp, pin open and 50 pF
      - 0.2 V
+     - 17 uV
      - 16 uV
-     - 14 uV
      - 11 uV
      - extraction and schematic
      - make test, startcarrier
@@ -327,7 +327,7 @@ Layout means the drawn core itself. The loop model's figures are in their own se
    * - VREFI over its final value during start-up, pin open and 50 pF
      - 1%
      - 0.09, 0.07%
-     - 0.12, 0.37%
+     - 0.11, 0.37%
      - 0.12, 0.05%
      - extraction and schematic
      - make test, startcarrier
@@ -347,16 +347,16 @@ Layout means the drawn core itself. The loop model's figures are in their own se
      - make test, startcarrier
    * - Largest gate voltage of any MOS, start-up on 3.3 V
      - 3.3 V (out of reach)
-     - 3.606 V
-     - 3.603 V
-     - 3.606 V
+     - 3.609 V
+     - 3.604 V
+     - 3.609 V
      - extraction and schematic
      - make test, startcarrier
    * - Largest drain-source voltage of any MOS, start-up
      - 3.3 V (out of reach)
-     - 3.714 V
-     - 3.742 V
-     - 3.631 V
+     - 3.717 V
+     - 3.750 V
+     - 3.632 V
      - extraction and schematic
      - make test, startcarrier
    * - Carrier peak, rail and SENSE at 3.6 V
@@ -368,23 +368,23 @@ Layout means the drawn core itself. The loop model's figures are in their own se
      - make test, highrail
    * - OUTP, OUTN and VAMP over VDD at 3.6 V
      - 1.0
-     - 0.450
+     - 0.449
      - 0.436
-     - 0.464
+     - 0.463
      - extraction and schematic
      - make test, highrail
    * - Largest gate voltage of any MOS at 3.6 V
      - 3.6 V (out of reach)
-     - 3.913 V
-     - 3.936 V
+     - 3.914 V
+     - 3.937 V
      - 3.913 V
      - extraction and schematic
      - make test, highrail
    * - Largest drain-source voltage of any MOS at 3.6 V
      - 3.6 V (out of reach)
-     - 4.020 V
-     - 4.056 V
-     - 3.937 V
+     - 4.023 V
+     - 4.064 V
+     - 3.938 V
      - extraction and schematic
      - make test, highrail
    * - VBG error where RGOOD is high, rail 1.0 to 3.3 V
@@ -404,29 +404,29 @@ Layout means the drawn core itself. The loop model's figures are in their own se
    * - OUTP, OUTN and VAMP over VDD, clock stopped 1.1 to 10 us, both phases, plus 2% and full scale
      - 1.0
      - 0.501
-     - 0.563
+     - 0.562
      - 0.470
      - extraction and schematic
      - make test, clockstop
    * - Carrier while the rail ramps and CLK starts 20 us late
      - 0.2 V
+     - 17 uV
      - 16 uV
-     - 14 uV
      - 12 uV
      - extraction and schematic
      - make test, latestart
    * - Running carrier 4 to 6 us after the late clock
      - 0.2 to 1.2 V
      - 0.681 V
-     - 0.586 V
+     - 0.587 V
      - 0.829 V
      - extraction and schematic
      - make test, latestart
    * - Loop model's transfer gain against the transistors'
      - 5%
-     - 1.71%
-     - 0.96%
-     - 1.86%
+     - 0.27%
+     - 0.07%
+     - 0.57%
      - model, extraction and schematic
      - make test, model
    * - Area of the drawn core
@@ -645,7 +645,7 @@ extracted core through the model's predicted crossing.
      - 1.19 mV/V
      - 2.19 mV/V
    * - Loaded follower gain A_f
-     - 0.780
+     - 0.781
      - 0.782
      - 0.774
    * - Leg gain A_l
@@ -653,17 +653,17 @@ extracted core through the model's predicted crossing.
      - 0.974
      - 0.961
    * - Transfer gain, model
-     - 7.420 V/V
-     - 7.494 V/V
-     - 7.230 V/V
+     - 7.421 V/V
+     - 7.495 V/V
+     - 7.231 V/V
    * - Transfer gain, transistors
-     - 7.295 V/V
-     - 7.422 V/V
-     - 7.099 V/V
+     - 7.401 V/V
+     - 7.489 V/V
+     - 7.190 V/V
    * - Model against transistors (model_gain, at most 5%)
-     - 1.71%
-     - 0.96%
-     - 1.86%
+     - 0.27%
+     - 0.07%
+     - 0.57%
    * - Predicted 0.7 V crossing, code 16
      - 3.3022 V
      - 3.3156 V
@@ -715,8 +715,8 @@ extracted core through the model's predicted crossing.
 
 Each budget term is the larger of its moves from 27 C to -40 C and to 125 C. The noise figures are estimates
 from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The model
-reads 1.0 to 1.9% above the transistors because the clamp already draws current from VEA in the
-upper part of the carrier range, which the DC block runs do not see (design notes). The set-point error over -40 to 125 C and 3.0 to 3.6 V and the transfer curve over the whole rail range come
+reads 0.07 to 0.57% above the transistors. With the carrier bench's earlier 5.5 us dwell the transistors'
+gain read 1.0 to 1.9% lower, because the levels 1% either side of the crossing had not settled (design notes). The set-point error over -40 to 125 C and 3.0 to 3.6 V and the transfer curve over the whole rail range come
 from the model alone, in ``doc/model_setpoint.rst`` and ``doc/model_transfer.rst``. ``model/records.py`` printed
 both from the block figures of the model bench's tt run in that ``make test``, and ``make model-records``
 repeats them from a model bench run of its own. Over -40 to 125 C the model's set-point error after trim stays

@@ -277,7 +277,10 @@ Carrier opens high at ff_hot (open)
 Reference spread after the buffer change (open)
    The spread row's sigma over mean rose from 0.481% to 0.570% (30 seeds at tt, ``make test``) with the buffer's
    floor at a fifth of XNO's density and its 30 uA output stage, against the 0.667% limit. The floor's distance
-   from D2's working level under mismatch is the first suspect; no run has separated it yet.
+   from D2's working level under mismatch is the first suspect; no run has separated it yet. With the MOS
+   fingers merged the same 30 seeds read 0.431%. The kit draws a merged device's mismatch with a sigma over
+   sqrt(m W L), the distribution of m fingers drawn apart, but the draws are not the same ones, so the figure
+   moved with the sample; make mismatch300 has not been rerun.
 
 Dwell not quite settled
    With twice the carrier bench's 5.5 us dwell the crossing moved from 3.3035 V to 3.3027 V, -0.024% (``make
@@ -301,8 +304,10 @@ Clamp inside the working range (open)
    (the model bench's whole-circuit deck with INP and INN saved; the trial deck is not kept) the amplifier's input difference grew from 34 to
    495 uV between 1% below and 1% above the crossing, against 33 to 52 uV in the core's DC run, and the transfer
    curve flattened above the crossing (7.20 V/V there, 7.32 V/V below it). The clamp's dead zone
-   therefore overlaps the top of the 0.2 to 1.2 V carrier range. This is why the loop model reads about 2% above
-   the transistors at every corner. carrier_high is still met (1.164 V at tt), and the clamp is not changed yet.
+   therefore overlaps the top of the 0.2 to 1.2 V carrier range. The loop model then read about 2% above the
+   transistors at every corner. With each carrier level held 9.4 us it reads 0.07 to 0.57% above them (make
+   test), so most of that gap was the unsettled dwell and the clamp's share is at most the rest. carrier_high is
+   met (1.179 V at tt), and the clamp is not changed yet.
 
 Trapezoidal run stopped at ff_cold
    With trapezoidal integration and the npn13G2 units merged, the carrier bench at ff_cold (``make crossings``,
@@ -311,6 +316,19 @@ Trapezoidal run stopped at ff_cold
    transient operating point) and with trap on the separate units (114 s); trap with xmu=0.4 stopped at 1.93 us.
    Using gear everywhere would cost about 28% more CPU on every whole-circuit run, so a trapezoidal run that
    stops so is run again with gear, and the bench prints the discarded run's CPU time.
+
+Trimmed drift lost at -40 C
+   After the MOS fingers were merged, drift_trimmed read 7,813 ppm/C in make test: its temperature sweep began
+   from the state that the code sweep left, and the first points at -40 and -39 C sat with VREF at 2.29 V and
+   0.99 V. A sweep outwards from 27 C started wrong at 27 C as well. The deck now resets the circuit after choosing
+   the code and sets the code again; the sweep then reads 7.96 ppm/C at tt, as the untrimmed drift bench does at
+   code 16, and code 20 set the same way moves VREF by 1.1%, so the code survives the reset.
+
+Highrail longer than its settling
+   highrail held the rail at 3.6 V for 15 us and read the peak from 10 us. In make test the carrier started about
+   1.05 us in and was within 5 mV of its plateau by 1.8 us at tt and ss_cold (1.3 us at ff_hot), and the highest
+   of OUTP, OUTN and VAMP over VDD was the same by 4.5 us as by 15 us. The run now stops at 4.5 us and reads the
+   peak from 2 us; at tt every figure came out as before, at 43 s of CPU against 177 s.
 
 Fault builds collided in the kit's PCell library
    With two planted faults that rebuild the drawing, ``make test`` ran both builds at once, and one stopped on

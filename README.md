@@ -47,7 +47,7 @@ otherwise. A blank cell is a corner that the row does not name.
 | VAMP swing, set point | 0.7 V | 0.317 V | 0.277 V | 0.363 V | carrier |
 | Supply current less the primary's net current | 0.5 mA at tt | 0.252 mA | | | carrier |
 | Reference drift, code 16, box method | 60 ppm/C at tt | 8.0 ppm/C | | | drift |
-| Reference drift after trim at 27 C | 40 ppm/C (stretch) | @@DT | | | drift_trimmed |
+| Reference drift after trim at 27 C | 40 ppm/C (stretch) | 8.0 ppm/C | | | drift_trimmed |
 | Reference spread, sigma over mean, 30 seeds | 0.667% | 0.431% | | | mismatch |
 | RGOOD high under mismatch, 30 seeds | every sample | 30 of 30 | | | mismatch |
 | Start-up error 50 us after 3.0 V, worse of 10 us and 1 ms ramps | 0.5% | 0.030% | 0.00019% | 0.062% | startup |
@@ -65,16 +65,16 @@ otherwise. A blank cell is a corner that the row does not name.
 | Carrier within 0.05 V of its settled value | 24 us | 17.0 us | 21.7 us | 16.5 us | startcarrier |
 | Largest gate voltage of any MOS, start-up on 3.3 V | 3.3 V (out of reach) | 3.609 V | 3.604 V | 3.609 V | startcarrier |
 | Largest drain-source voltage of any MOS, start-up | 3.3 V (out of reach) | 3.717 V | 3.750 V | 3.632 V | startcarrier |
-| Carrier peak, rail and SENSE at 3.6 V | 1.55 V | @@HP | highrail |
-| OUTP, OUTN and VAMP over VDD at 3.6 V | 1.0 | @@HN | highrail |
-| Largest gate voltage of any MOS at 3.6 V | 3.6 V (out of reach) | @@HG | highrail |
-| Largest drain-source voltage of any MOS at 3.6 V | 3.6 V (out of reach) | @@HD | highrail |
+| Carrier peak, rail and SENSE at 3.6 V | 1.55 V | 1.296 V | 1.250 V | 1.364 V | highrail |
+| OUTP, OUTN and VAMP over VDD at 3.6 V | 1.0 | 0.449 | 0.436 | 0.463 | highrail |
+| Largest gate voltage of any MOS at 3.6 V | 3.6 V (out of reach) | 3.914 V | 3.937 V | 3.913 V | highrail |
+| Largest drain-source voltage of any MOS at 3.6 V | 3.6 V (out of reach) | 4.023 V | 4.064 V | 3.938 V | highrail |
 | VBG error where RGOOD is high, rail 1.0 to 3.3 V | 0.5% | 0.091% | 0.067% | 0.153% | railsweep |
 | Lowest rail with RGOOD high | 3.0 V | 2.84 V | 2.85 V | 2.83 V | railsweep |
 | OUTP, OUTN and VAMP over VDD, clock stopped 1.1 to 10 us, both phases, plus 2% and full scale | 1.0 | 0.501 | 0.562 | 0.470 | clockstop |
 | Carrier while the rail ramps and CLK starts 20 us late | 0.2 V | 17 uV | 16 uV | 12 uV | latestart |
 | Running carrier 4 to 6 us after the late clock | 0.2 to 1.2 V | 0.681 V | 0.587 V | 0.829 V | latestart |
-| Loop model's transfer gain against the transistors' | 5% | @@MG | model |
+| Loop model's transfer gain against the transistors' | 5% | 0.27% | 0.07% | 0.57% | model |
 | Area of the drawn core | none (stretch) | 93,795 um2 (bounding box) | | | ovem_core layout |
 
 Records made outside CI, each with its command, from the extracted core. On the present drawing:
