@@ -75,16 +75,24 @@ Cuts
    * - ``make run`` on the setpoint bench
      - ``benches/run.toml``
      - one whole-circuit run at 3.3 V, code 16; the transfer gain is left to ``make test``
+   * - highrail stops at 4.5 us, where it stopped at 15
+     - ``benches/highrail.py``
+     - settled within 5 mV by 1.8 us at every corner; at tt every figure the same (design notes)
+   * - the model bench's modulator runs trapezoidal, with the gear fallback
+     - ``benches/ovembench/blocks.py``
+     - at tt, code 16, 27 C, VAMP and peak at the three VEA levels moved by at most 0.06 mV, the peak per VAMP
+       slope by 0.005%; 64.7 s against 91.0 s of CPU
 
 The dwell went the other way. ``make dwell`` showed the old 5.5 us level too short for the +2% step, so each
-level now holds 9.1 us and the first 3.75 us; a carrier bench run is 62.1 simulated us, where it was 45.
+level now holds 9.4 us and the first 3.75 us; a carrier bench run is 63.9 simulated us, where it was 45.
 
 Carrier before and after
 ------------------------
 
-Before: MOS fingers and npn13G2 units separate, gear. After: both merged, trapezoidal. Both at the present
-timing (first level 3.75 us, then 9.1 us a level), one ``signoff sim signoff/ovem.toml carrier --corner
-tt,ss_cold,ff_hot -j3`` each, with the before run's netlist filter and deck builder patched in a copy. Tight:
+Before: MOS fingers and npn13G2 units separate, gear. After: both merged, trapezoidal. Both at the timing
+that the second dwell check was made at (first level 3.75 us, then 9.1 us a level; the bench now holds 9.4 us),
+one ``signoff sim signoff/ovem.toml carrier --corner tt,ss_cold,ff_hot -j3`` each, with the before run's netlist
+filter and deck builder patched in a copy. Tight:
 the after run's first deck with gear and trtol=1 (seven times tighter than the default 7), measured by the
 carrier bench's own code; it bears only on the figures of the first run.
 
@@ -318,3 +326,46 @@ make run
 ``make run`` from a fresh clone on this machine, with four other simulations beside it: 45.7 s of wall time and
 46.5 s of CPU, drawing and extracting the core included. The setpoint bench printed a peak of 0.68298 V and a
 duty cycle of 49.962% at tt, code 16 (33.4 s of CPU for 3.75 simulated us).
+
+Clean make test
+---------------
+
+Two runs of ``.ci/run`` on a clean clone, each alone on the 8-core machine with an empty HOME; both passed, with
+``signoff run`` OPEN on the five rows in ``signoff/pending`` and SIGNOFF PASS on ovem_core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - What it held
+     - Wall
+     - CPU
+     - Whole-circuit runs, CPU s per simulated us
+   * - first
+     - the cuts above but the last two; drift_trimmed broke at -40 C (design notes)
+     - 29 min 18 s
+     - 194.4 min (3.24 h)
+     - carrier 11.7 to 12.5, regulation 12.0 to 12.9, highrail 10.7 to 12.1, startcarrier 7.3 to 18.5
+   * - second (``doc/run_cost_table.rst``)
+     - and highrail at 4.5 us, the modulator runs trapezoidal, drift_trimmed reset
+     - 30 min 50 s
+     - 198.1 min (3.30 h)
+     - carrier 11.5 to 13.5, regulation 12.1 to 13.3, highrail 10.2 to 14.9, startcarrier 8.0 to 20.5
+
+The second run saved 357 s in highrail, and its other benches took 2 to 13% more CPU for the same runs
+(clockstop 2,016 s against 1,790 s), so the machine's own speed moved by about as much as the last cuts saved.
+Neither run meets the 3 hours of CPU or the 10 s per simulated microsecond, and the second missed 30 minutes
+of wall by 50 s. On this machine the same 4 us profile trial took 43.6 s of CPU alone, where it took 28.7 s on
+the machine of an earlier session; at that speed the second run would be about 2.2 hours and the carrier bench
+about 8 s per simulated microsecond, which is not a measurement.
+
+Three recorded attempts at the whole-circuit cost: the merges and trapezoidal integration (3.2 times less CPU
+on the carrier bench), clockstop and latestart through the deck builder (latestart 490 s elapsed to 93 s of CPU
+at tt, clockstop 430 to 474 s elapsed to about 150 s), and the highrail and modulator cuts. Tried and not taken:
+KLU (3% less), reltol 2e-4 (5% less), a 20 ns step limit (5% fewer points, no less CPU), trap on clockstop with
+the bandgap pair's units separate (stopped at the same restart), and gear for startcarrier at ss_cold (663 s of
+CPU against trap's 515 s). What is left: startcarrier at ss_cold costs 2.5 times its tt run per simulated microsecond
+with fewer time points, so each point takes more iterations there; clockstop's 12 runs are 2,016 s; and a
+whole-circuit point costs about 11 ms of CPU, 71% of it in device evaluation by DR42's profile. The CPU, wall
+and per-microsecond figures stay in ``signoff/pending``.
+

@@ -168,8 +168,23 @@ npn13G2 instance's area on its own and merged units would share one draw; the mi
 A trapezoidal run that stops on 'timestep too small' is run again with gear, its log kept beside the new one
 as NAME_trap.log, and counted in the bench's whole_fallbacks and whole_fallback_cpu_s lines. clockstop and
 latestart are plain decks that `benches/wholedeck.py` runs on that netlist and integration; clockstop starts
-with gear, because trap stopped after a restart in three of its four runs at tt. The carrier bench
-gives the same figures before and after these cuts at tt, ss_cold and ff_hot (`doc/run_cost.rst`).
+with gear, because trap stopped after a restart in three of its four runs at tt. Before and after these cuts
+the carrier bench's crossing agrees within 0.0021% and its set-point peak within 0.51 mV at tt, ss_cold and
+ff_hot; edge overshoot and VAMP swing move by up to 2.2 mV, toward a run at a seven times tighter step tolerance
+(`doc/run_cost.rst`).
+
+## Run cost
+
+A clean `make test` on an 8-core machine took 30 min 50 s of wall time and 3.30 hours of CPU
+(`doc/run_cost_table.rst`, printed by `benches/run_cost.py` from signoff's logs, with every bench run's CPU
+seconds and simulated microseconds); the run before the last cuts took 29 min 18 s and 3.24 hours. Both miss the
+3 hours of CPU, the second misses 30 minutes, and the whole-circuit runs take 11.5 to 13.5 s of CPU per simulated
+microsecond on the carrier bench against 10; the three items are in `signoff/pending`, and `doc/run_cost.rst`
+gives the profile, each cut and the runs that show it harmless, the dwell and settling, and what is left. In the
+before-and-after runs (9.1 us a level) the carrier bench took 730 to 827 s of CPU a corner after the cuts,
+against 2,304 to 2,680 s before. A whole-circuit command bench prints cpu_s, whole_runs, whole_simulated_us, whole_cpu_s, whole_fallbacks
+and whole_fallback_cpu_s, read from each ngspice process's rusage; ngspice's own 'Total analysis time' is elapsed
+time.
 
 ## Use
 
