@@ -160,13 +160,13 @@ device of m fingers, with the fingers' diffusion areas and perimeters averaged (
 kit's MOS scales its currents, charges and mismatch with m as it would for separate fingers.
 
 The whole-circuit benches (carrier, regulation, startcarrier, highrail, clockstop, latestart, model, setpoint,
-dwell) go two steps
-further in the deck that `benches/ovembench/circuit.py` builds: npn13G2 instances on the same nets and size in
-one subcircuit become one instance of m units (the bandgap pair's 192 and 24 units and the output diode's 16),
-and the transient uses trapezoidal integration. The deck builder refuses a header that draws mismatch, because the kit draws each
-npn13G2 instance's area on its own and merged units would share one draw; the mismatch benches keep every unit.
-A trapezoidal run that stops on 'timestep too small' is run again with gear, its log kept beside the new one
-as NAME_trap.log, and counted in the bench's whole_fallbacks and whole_fallback_cpu_s lines. clockstop and
+dwell) go two steps further in the deck that `benches/ovembench/circuit.py` builds: npn13G2 instances on the
+same nets and size in one subcircuit become one instance of m units (the bandgap pair's 192 and 24 units and the
+output diode's 16), and the transient uses trapezoidal integration, as do the model bench's modulator runs. The
+deck builder refuses a header that draws mismatch, because the kit draws each npn13G2 instance's area on its
+own and merged units would share one draw; the mismatch benches keep every unit. A trapezoidal run that stops
+on 'timestep too small' is run again with gear, its log kept beside the new one as NAME_trap.log, and counted
+in the bench's whole_fallbacks and whole_fallback_cpu_s lines. clockstop and
 latestart are plain decks that `benches/wholedeck.py` runs on that netlist and integration; clockstop starts
 with gear, because trap stopped after a restart in three of its four runs at tt. Before and after these cuts
 the carrier bench's crossing agrees within 0.0021% and its set-point peak within 0.51 mV at tt, ss_cold and
@@ -182,9 +182,9 @@ seconds and simulated microseconds); the run before the last cuts took 29 min 18
 microsecond on the carrier bench against 10; the three items are in `signoff/pending`, and `doc/run_cost.rst`
 gives the profile, each cut and the runs that show it harmless, the dwell and settling, and what is left. In the
 before-and-after runs (9.1 us a level) the carrier bench took 730 to 827 s of CPU a corner after the cuts,
-against 2,304 to 2,680 s before. A whole-circuit command bench prints cpu_s, whole_runs, whole_simulated_us, whole_cpu_s, whole_fallbacks
-and whole_fallback_cpu_s, read from each ngspice process's rusage; ngspice's own 'Total analysis time' is elapsed
-time.
+against 2,304 to 2,680 s before. A whole-circuit command bench prints cpu_s, whole_runs, whole_simulated_us,
+whole_cpu_s, whole_fallbacks and whole_fallback_cpu_s, read from each ngspice process's rusage; ngspice's own
+'Total analysis time' is elapsed time.
 
 ## Use
 
