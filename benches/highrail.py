@@ -30,7 +30,6 @@ def main():
 {circuit.OPTRAN}
 save v(outp) v(outn) v(rail) v(xdut.xmodulator.vamp) {saves}
 tran 2n {STOP:.4e} 0 5n
-rusage time
 let vpri = v(outp) - v(outn)
 let vrail = v(rail)
 let outp = v(outp)

@@ -17,6 +17,9 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from record import table  # noqa: E402
+
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$", re.M)
 PRINTED = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.I | re.M)
 TRANSIENT = re.compile(r"^\s*tran\s", re.I | re.M)
@@ -110,14 +113,6 @@ def check_seconds(root):
         return {name: number(str(check["seconds"]), path) for name, check in report["checks"].items()}
     except (KeyError, TypeError, json.JSONDecodeError) as error:
         raise CostError(f"{path} is not a signoff report: {error}") from error
-
-
-def table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
-    return "\n".join(lines + [rule])
 
 
 def dearest(found):

@@ -31,7 +31,6 @@ def main():
 .control
 save {probes} {saves}
 tran 2n {STOP:.4e} 0 5n
-rusage time
 let vpri = v(outp) - v(outn)
 let vrail = v(rail)
 let vrefi = v(xdut.xcore.vrefi)

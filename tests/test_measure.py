@@ -281,6 +281,7 @@ def test_batch_times_its_own_ngspice(tmp_path):
     with pytest.raises(circuit.RunError) as error:
         circuit.batch_timed(tmp_path, "broken", deck.replace("C1 b 0 1n", ".include nowhere.sp"))
     assert error.value.cpu_s >= 0
+    assert "nowhere.sp" in error.value.log
 
 
 def test_cost_lines_add_the_runs(monkeypatch):
@@ -300,7 +301,7 @@ def fake_batch(message, decks):
         if len(decks) == 1:
             (folder / f"{name}.log").write_text(f"doAnalyses: {message}\n")
             error = circuit.RunError(f"ngspice reported an error: {message}")
-            error.cpu_s = 3.0
+            error.cpu_s, error.log = 3.0, f"doAnalyses: {message}\n"
             raise error
         (folder / f"{name}.txt").write_text("time vpri vrail irail ipri vamp\n0 0 3.3 0 0 0\n1e-6 0 3.3 0 0 0\n")
         log = "Total analysis time (seconds) = 9\n"

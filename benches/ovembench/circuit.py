@@ -171,7 +171,6 @@ def deck(header, netlist, rails, code, temperature=None, dwell=DWELL, first=FIRS
 {OPTRAN}
 save v(outp) v(outn) v(rail) i(vrail) i(v.xtransformer.vprimary) v(xdut.xmodulator.vamp)
 tran 2n {stop:.4e} 0 5n
-rusage time
 let vpri = v(outp) - v(outn)
 let vrail = v(rail)
 let irail = -i(vrail)
@@ -189,8 +188,8 @@ wrdata ovem_run.txt vpri vrail irail ipri vamp
 
 def batch_timed(folder, name, text):
     """One ngspice batch run of text as folder/name.sp: its log and the CPU seconds of that ngspice process alone,
-    or RunError, carrying cpu_s, when ngspice fails or reports an error. ngspice's own 'Total analysis time' is
-    elapsed time, so the CPU time is the child's rusage."""
+    or RunError, carrying cpu_s and the log, when ngspice fails or reports an error. ngspice's own 'Total analysis
+    time' is elapsed time, so the CPU time is the child's rusage."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
@@ -209,14 +208,9 @@ def batch_timed(folder, name, text):
     elif ERRORS.search(log):
         error = RunError(f"ngspice reported an error on {path}: {ERRORS.search(log).group(0).strip()}")
     if error:
-        error.cpu_s = cpu
+        error.cpu_s, error.log = cpu, log
         raise error
     return log, cpu
-
-
-def batch(folder, name, text):
-    """One ngspice batch run of text as folder/name.sp; its log, or RunError when ngspice fails or reports an error."""
-    return batch_timed(folder, name, text)[0]
 
 
 def batch_with_fallback(folder, name, text, output=None):
@@ -227,8 +221,7 @@ def batch_with_fallback(folder, name, text, output=None):
     try:
         return batch_timed(folder, name, text)
     except RunError as error:
-        failed = folder / f"{name}.log"
-        if text.count(method) != 1 or not failed.exists() or not TIMESTEP.search(failed.read_text()):
+        if text.count(method) != 1 or not TIMESTEP.search(error.log):
             raise
         FALLBACKS.append(error.cpu_s)
         for suffix in (".sp", ".log"):
