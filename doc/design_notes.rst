@@ -317,6 +317,19 @@ Trapezoidal run stopped at ff_cold
    Using gear everywhere would cost about 28% more CPU on every whole-circuit run, so a trapezoidal run that
    stops so is run again with gear, and the bench prints the discarded run's CPU time.
 
+Trap stopped in clockstop after a restart
+   Run through the deck builder, three of clockstop's four runs at tt stopped with trap and 'timestep too
+   small' on the 192-unit instance, at 3.6, 6.0 and 14.9 us, each after the clock restarted; the fourth ran. In the run
+   that stopped at 3.6 us, cut to 8 us, the units merged eight or 24 at a time, or the 192 left separate and the
+   rest merged, stopped at 6.0 us instead; with every unit separate it ran to 8 us. Trap and its gear rerun cost more than gear
+   alone in three runs of four, so clockstop starts with gear (wholedeck.py --method gear).
+
+CPU figures that were elapsed time
+   The cost lines first summed ngspice's 'Total analysis time'. Two copies of one deck on one core each printed
+   15.0 s against 7.5 s of CPU, so that line is elapsed time and read high on a loaded machine. The command
+   benches now take each ngspice process's CPU from its own rusage; a deck's figure in doc/run_cost_table.rst is
+   still the analysis time and says so.
+
 Trimmed drift lost at -40 C
    After the MOS fingers were merged, drift_trimmed read 7,813 ppm/C in make test: its temperature sweep began
    from the state that the code sweep left, and the first points at -40 and -39 C sat with VREF at 2.29 V and
