@@ -330,8 +330,8 @@ duty cycle of 49.962% at tt, code 16 (33.4 s of CPU for 3.75 simulated us).
 Clean make test
 ---------------
 
-Two runs of ``.ci/run`` on a clean clone, each alone on the 8-core machine with an empty HOME; both passed, with
-``signoff run`` OPEN on the five rows in ``signoff/pending`` and SIGNOFF PASS on ovem_core.
+Three runs of ``.ci/run`` on a clean clone, each alone on the 8-core machine with an empty HOME; all passed,
+with ``signoff run`` OPEN on the five rows in ``signoff/pending`` and SIGNOFF PASS on ovem_core.
 
 .. list-table::
    :header-rows: 1
@@ -346,18 +346,24 @@ Two runs of ``.ci/run`` on a clean clone, each alone on the 8-core machine with 
      - 29 min 18 s
      - 194.4 min (3.24 h)
      - carrier 11.7 to 12.5, regulation 12.0 to 12.9, highrail 10.7 to 12.1, startcarrier 7.3 to 18.5
-   * - second (``doc/run_cost_table.rst``)
+   * - second
      - and highrail at 4.5 us, the modulator runs trapezoidal, drift_trimmed reset
      - 30 min 50 s
      - 198.1 min (3.30 h)
      - carrier 11.5 to 13.5, regulation 12.1 to 13.3, highrail 10.2 to 14.9, startcarrier 8.0 to 20.5
+   * - third, the final code (``doc/run_cost_table.rst``)
+     - the same simulations; dead code removed
+     - 32 min 37 s
+     - 211.7 min (3.53 h)
+     - carrier 12.8 to 13.9, regulation 12.9 to 13.6, highrail 12.6 to 15.1, startcarrier 7.9 to 20.7
 
 The second run saved 357 s in highrail, and its other benches took 2 to 13% more CPU for the same runs
 (clockstop 2,016 s against 1,790 s), so the machine's own speed moved by about as much as the last cuts saved.
-Neither run meets the 3 hours of CPU or the 10 s per simulated microsecond, and the second missed 30 minutes
-of wall by 50 s. On this machine the same 4 us profile trial took 43.6 s of CPU alone, where it took 28.7 s on
+The third run printed every figure of the second, and took 7% more CPU than it (clockstop 2,321 s).
+No run meets the 3 hours of CPU or the 10 s per simulated microsecond, and the second and third missed 30
+minutes of wall by 50 s and 2 min 37 s. On this machine the same 4 us profile trial took 43.6 s of CPU alone, where it took 28.7 s on
 the machine of an earlier session; at that speed the second run would be about 2.2 hours and the carrier bench
-about 8 s per simulated microsecond, which is not a measurement.
+about 8 s per simulated microsecond, which is an estimate, not a measurement.
 
 Three recorded attempts at the whole-circuit cost: the merges and trapezoidal integration (3.2 times less CPU
 on the carrier bench), clockstop and latestart through the deck builder (latestart 490 s elapsed to 93 s of CPU
@@ -365,7 +371,7 @@ at tt, clockstop 430 to 474 s elapsed to about 150 s), and the highrail and modu
 KLU (3% less), reltol 2e-4 (5% less), a 20 ns step limit (5% fewer points, no less CPU), trap on clockstop with
 the bandgap pair's units separate (stopped at the same restart), and gear for startcarrier at ss_cold (663 s of
 CPU against trap's 515 s). What is left: startcarrier at ss_cold costs 2.5 times its tt run per simulated microsecond
-with fewer time points, so each point takes more iterations there; clockstop's 12 runs are 2,016 s; and a
+with fewer time points, so each point takes more iterations there; clockstop's 12 runs are 2,016 to 2,321 s; and a
 whole-circuit point costs about 11 ms of CPU, 71% of it in device evaluation by DR42's profile. The CPU, wall
 and per-microsecond figures stay in ``signoff/pending``.
 
