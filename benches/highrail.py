@@ -1,4 +1,4 @@
-"""High rail: rail and SENSE held at 3.6 V from the operating point, so the clamp holds the carrier."""
+"""High rail: rail and SENSE ramped from 0 to 3.6 V and held, CLK running, so the clamp holds the first carrier."""
 import os
 import sys
 from pathlib import Path
@@ -7,11 +7,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from ovembench import circuit, measure, stress
 
 RAIL = 3.6
-# from the operating point the carrier starts about 1.05 us in and is within 5 mV of its plateau by 1.8 us
-# at tt, ss_cold and ff_hot (make test, 15 us runs); the highest node over VDD was the same by 4.5 us
-STOP = 4.5e-6
-MEASURE_FROM = 2e-6
-COLUMNS = ["time", "vpri", "vrail", "outp", "outn", "vamp"]
+RAMP = 1e-6
+# at ss_cold on the extracted core REST is released at 16.4 us and the carrier is within 2 mV of its
+# plateau 1.6 us later (a 24 us run); the other corners release earlier
+STOP = 20.5e-6
+MEASURE = 2.5e-6
+# REST is judged once the rail reaches LOGIC_RAIL; below it no gate of the cell is defined
+LOGIC_RAIL = 0.5
+COLUMNS = ["time", "vpri", "vrail", "rest", "outp", "outn", "vamp"]
 
 
 def main():
@@ -25,13 +28,14 @@ def main():
                                             "trim4", "vref", "outp", "outn"])
     saves = " ".join(f"v({net})" for net in stress.saved_nets(found))
     control = "\n".join(stress.control_lines(found))
-    text = circuit.circuit_text(header, netlist, [(0.0, RAIL), (STOP, RAIL)], 16) + f"""
+    text = circuit.circuit_text(header, netlist, [(0.0, 0.0), (RAMP, RAIL), (STOP, RAIL)], 16,
+                                clock_delay=0.0) + f"""
 .control
-{circuit.OPTRAN}
-save v(outp) v(outn) v(rail) v(xdut.xmodulator.vamp) {saves}
+save v(outp) v(outn) v(rail) v(xdut.rest) v(xdut.xmodulator.vamp) {saves}
 tran 2n {STOP:.4e} 0 5n
 let vpri = v(outp) - v(outn)
 let vrail = v(rail)
+let rest = v(xdut.rest)
 let outp = v(outp)
 let outn = v(outn)
 let vamp = v(xdut.xmodulator.vamp)
@@ -45,12 +49,19 @@ wrdata ovem_run.txt {' '.join(COLUMNS[1:])}
 """
     table, log = circuit.run(folder, "highrail", text, COLUMNS)
     times = table["time"]
-    peak = measure.carrier_peak(times, table["vpri"], MEASURE_FROM, STOP)
-    highest = max(max(p, n, a) for p, n, a in zip(table["outp"], table["outn"], table["vamp"]))
+    rest = [rest / rail if rail >= LOGIC_RAIL else 1.0 for rest, rail in zip(table["rest"], table["vrail"])]
+    releases = measure.falling_edges(times, rest, 0.7, 0.3)
+    if not releases:
+        raise measure.MeasureError("REST was never released")
+    peak = measure.carrier_peak(times, table["vpri"], STOP - MEASURE, STOP)
+    held = [time >= RAMP for time in times]
+    highest = measure.extreme_while(times, [max(p, n, a) for p, n, a in zip(table["outp"], table["outn"], table["vamp"])],
+                                    held, max)
     (gate, gate_device), (drain, drain_device) = stress.worst(log, found)
 
+    print(f"release_us = {1e6 * releases[0]:.4g}")
     print(f"peak_v = {peak:.4g}")
-    print(f"peak_ratio = {highest / min(table['vrail']):.4g}")
+    print(f"peak_ratio = {highest / measure.extreme_while(times, table['vrail'], held, min):.4g}")
     print(f"vgs_max_v = {gate:.4g}")
     print(f"vds_max_v = {drain:.4g}")
     print(f"largest gate voltage on {gate_device}, drain-source on {drain_device}")

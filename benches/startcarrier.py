@@ -10,7 +10,42 @@ RAMP = 10e-6
 STOP = 28e-6
 SETTLED_FROM = 25e-6
 SETTLE_LIMIT = 0.05
-COLUMNS = ["time", "vpri", "vrail", "vrefi", "rgood", "outp", "outn", "vamp"]
+# RGOOD and REST are judged once the rail reaches LOGIC_RAIL; below it no gate of the cell is defined.
+# RGOOD's rise begins where it last leaves RISE_FROM of the rail before crossing 70% of it.
+LOGIC_RAIL = 0.5
+RISE_FROM = 0.1
+COLUMNS = ["time", "vpri", "vrail", "vrefi", "rgood", "rest", "outp", "outn", "vamp"]
+
+
+def report(times, table, good, rest, rise, log, found):
+    releases = measure.falling_edges(times, rest, 0.7, 0.3)
+    if not releases:
+        raise measure.MeasureError("REST was never released")
+    release = releases[0]
+    rising = measure.last_below(times, good, rise, RISE_FROM)
+    before = [time <= rising for time in times]
+    resting = [time < release for time in times]
+    asserted = [fraction > 0.5 and rail >= LOGIC_RAIL for fraction, rail in zip(rest, table["vrail"])]
+    lowest = [min(p, n) for p, n in zip(table["outp"], table["outn"])]
+    final_vrefi = measure.time_average(times, table["vrefi"], SETTLED_FROM, STOP)
+    over_rail = max(max(p, n, a) - rail for p, n, a, rail in
+                    zip(table["outp"], table["outn"], table["vamp"], table["vrail"]))
+    settled_at, settled = measure.settle_time(times, table["vpri"], release, STOP, SETTLED_FROM, SETTLE_LIMIT,
+                                              leading=True)
+    (gate, gate_device), (drain, drain_device) = stress.worst(log, found)
+
+    print(f"rgood_us = {1e6 * rise:.4g}")
+    print(f"release_us = {1e6 * release:.4g}")
+    print(f"rgood_low_frac = {measure.extreme_while(times, good, before, max):.4g}")
+    print(f"rest_carrier_v = {measure.extreme_while(times, [abs(v) for v in table['vpri']], resting, max):.4g}")
+    print(f"rest_low_v = {measure.extreme_while(times, lowest, asserted, min):.4g}")
+    print(f"vrefi_over_pct = {100 * (max(table['vrefi']) / final_vrefi - 1):.4g}")
+    print(f"over_rail_v = {over_rail:.4g}")
+    print(f"settled_v = {settled:.4g}")
+    print(f"settle_us = {1e6 * settled_at:.4g}")
+    print(f"vgs_max_v = {gate:.4g}")
+    print(f"vds_max_v = {drain:.4g}")
+    print(f"largest gate voltage on {gate_device}, drain-source on {drain_device}")
 
 
 def main():
@@ -23,7 +58,7 @@ def main():
     found = stress.devices(stress.read_subcircuits([netlist, circuit.ROOT / "cells/ovem.sp"]),
                            "ovem", "xdut", ["rail", "rail", "0", "clk", "trim0", "trim1", "trim2", "trim3",
                                             "trim4", "vref", "outp", "outn"])
-    probes = "v(outp) v(outn) v(rail) v(xdut.xcore.vrefi) v(xdut.rgood) v(xdut.xmodulator.vamp)"
+    probes = "v(outp) v(outn) v(rail) v(xdut.xcore.vrefi) v(xdut.rgood) v(xdut.rest) v(xdut.xmodulator.vamp)"
     saves = " ".join(f"v({net})" for net in stress.saved_nets(found))
     control = "\n".join(stress.control_lines(found))
     text = circuit.circuit_text(header, netlist, [(0.0, 0.0), (RAMP, circuit.SET_POINT)], 16,
@@ -35,6 +70,7 @@ let vpri = v(outp) - v(outn)
 let vrail = v(rail)
 let vrefi = v(xdut.xcore.vrefi)
 let rgood = v(xdut.rgood)
+let rest = v(xdut.rest)
 let outp = v(outp)
 let outn = v(outn)
 let vamp = v(xdut.xmodulator.vamp)
@@ -49,27 +85,15 @@ wrdata ovem_run.txt {' '.join(COLUMNS[1:])}
     table, log = circuit.run(folder, "startcarrier", text, COLUMNS)
     times = table["time"]
 
-    rises = measure.rising_edges(times, [good / max(rail, 0.1) for good, rail in zip(table["rgood"], table["vrail"])],
-                                 0.3, 0.7)
-    if not rises:
-        raise measure.MeasureError("RGOOD never rose")
-    at_rest = [abs(value) for time, value in zip(times, table["vpri"]) if time < rises[0]]
-    final_vrefi = measure.time_average(times, table["vrefi"], SETTLED_FROM, STOP)
-    over_rail = max(max(p, n, a) - rail for p, n, a, rail in
-                    zip(table["outp"], table["outn"], table["vamp"], table["vrail"]))
-    settled_at, settled = measure.settle_time(times, table["vpri"], rises[0], STOP, SETTLED_FROM, SETTLE_LIMIT)
-    (gate, gate_device), (drain, drain_device) = stress.worst(log, found)
-
-    print(f"rgood_us = {1e6 * rises[0]:.4g}")
+    logic = [rail >= LOGIC_RAIL for rail in table["vrail"]]
+    good = [good / max(rail, LOGIC_RAIL) if on else 0.0 for good, rail, on in zip(table["rgood"], table["vrail"], logic)]
+    rest = [rest / max(rail, LOGIC_RAIL) if on else 1.0 for rest, rail, on in zip(table["rest"], table["vrail"], logic)]
+    rises = measure.rising_edges(times, good, 0.3, 0.7)
     print(f"rgood_rises = {len(rises)}")
-    print(f"rest_carrier_v = {max(at_rest):.4g}")
-    print(f"vrefi_over_pct = {100 * (max(table['vrefi']) / final_vrefi - 1):.4g}")
-    print(f"over_rail_v = {over_rail:.4g}")
-    print(f"settled_v = {settled:.4g}")
-    print(f"settle_us = {1e6 * settled_at:.4g}")
-    print(f"vgs_max_v = {gate:.4g}")
-    print(f"vds_max_v = {drain:.4g}")
-    print(f"largest gate voltage on {gate_device}, drain-source on {drain_device}")
+    if len(rises) != 1:
+        print(f"no other figure: RGOOD rose {len(rises)} times")
+    else:
+        report(times, table, good, rest, rises[0], log, found)
     for line in circuit.cost_lines(started):
         print(line)
 

@@ -450,3 +450,51 @@ def test_whole_deck_method(tmp_path):
     assert ".option reltol=1e-4 method=gear" in circuit.whole_deck(WHOLE_DECK, header, netlist, {}, "gear")
     with pytest.raises(circuit.RunError):
         circuit.whole_deck(WHOLE_DECK, header, netlist, {}, "euler")
+
+
+def test_leading_half_period_is_judged_when_asked():
+    times, values = square(0.7, -0.7, 0.5, periods=16)
+    opening = 100e-9 + 0.5 * PERIOD
+    values = [value * 2 if time < opening else value for time, value in zip(times, values)]
+    assert len(measure.half_periods(times, values, 0.0, times[-1], leading=True)) == \
+        len(measure.half_periods(times, values, 0.0, times[-1])) + 1
+    first_end, first_level = measure.half_periods(times, values, 0.0, times[-1], leading=True)[0]
+    assert first_level == pytest.approx(1.4, abs=5e-3)
+    assert first_end == pytest.approx(opening, abs=5e-9)
+    settled_from = times[-1] - 6 * PERIOD
+    assert measure.settle_time(times, values, 0.0, times[-1], settled_from, 0.05)[0] == 0.0
+    late, _ = measure.settle_time(times, values, 0.0, times[-1], settled_from, 0.05, leading=True)
+    assert late == pytest.approx(opening, abs=5e-9)
+    negative = [-value for value in values]
+    assert measure.half_periods(times, negative, 0.0, times[-1], leading=True)[0][1] == pytest.approx(-1.4, abs=5e-3)
+
+
+def test_falling_edges_count_each_fall_once():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0]
+    values = [3.0, 0.5, 1.5, 0.4, 3.0, 2.9, 0.0, 3.0]
+    assert measure.falling_edges(times, values, 2.5, 1.0) == [1.0, 6.0]
+    assert measure.falling_edges(times, list(reversed(values)), 2.5, 1.0) == [1.0, 4.0]
+    with pytest.raises(measure.MeasureError):
+        measure.falling_edges(times, values[:-1], 2.5, 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.falling_edges(times, values, 1.0, 2.5)
+
+
+def test_last_below_and_extreme_while():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    values = [0.0, 0.3, 0.05, 0.6, 1.0]
+    assert measure.last_below(times, values, 3.5, 0.1) == 2.0
+    assert measure.last_below(times, values, 1.5, 0.1) == 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.last_below(times, values, 3.5, -0.1)
+    flags = [True, True, True, False, False]
+    assert measure.extreme_while(times, values, flags, max) == 0.3
+    assert measure.extreme_while(times, list(reversed(values)), flags, max) == 1.0
+    assert measure.extreme_while(times, [-0.2, -0.5, 0.1, -0.9, 0.0], flags, min) == -0.5
+    assert measure.extreme_while(times, [-0.5, -0.2, 0.1, -0.9, 0.0], flags, min) == -0.5
+    with pytest.raises(measure.MeasureError):
+        measure.extreme_while(times, values, flags[:-1], max)
+    with pytest.raises(measure.MeasureError):
+        measure.extreme_while(times, values, [False] * 5, max)
+    with pytest.raises(measure.MeasureError):
+        measure.extreme_while(times, values[:2] + [math.nan] + values[3:], flags, max)

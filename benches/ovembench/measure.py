@@ -77,11 +77,17 @@ def first_crossing(times, values, start, stop, hysteresis=0.05):
     return crossings[0][0]
 
 
-def half_periods(times, values, start, stop, hysteresis=0.05):
-    """(end time, signed mean over its last 40%) of each whole half-period in the window."""
-    crossings = _crossings_in(times, values, start, stop, hysteresis)
+def half_periods(times, values, start, stop, hysteresis=0.05, leading=False):
+    """(end time, signed mean over its last 40%) of each whole half-period in the window.
+
+    With leading, the half-period that opens the carrier counts too: it runs from the first sample in the
+    window beyond the hysteresis to the first crossing."""
+    edges = [time for time, _ in _crossings_in(times, values, start, stop, hysteresis)]
+    if leading and edges:
+        opened = [time for time, value in zip(times, values) if start <= time < edges[0] and abs(value) > hysteresis]
+        edges = opened[:1] + edges
     return [(end, time_average(times, values, begin + 0.6 * (end - begin), end))
-            for (begin, _), (end, _) in zip(crossings, crossings[1:])]
+            for begin, end in zip(edges, edges[1:])]
 
 
 def half_period_levels(times, values, start, stop, hysteresis=0.05):
@@ -137,14 +143,14 @@ def delivered_current(times, vpri, ipri, start, stop, threshold=0.05, minimum_pe
     return time_average(times, driven, begin, end)
 
 
-def settle_time(times, values, start, stop, settled_from, tolerance, minimum_periods=4):
+def settle_time(times, values, start, stop, settled_from, tolerance, minimum_periods=4, leading=False):
     """End of the last half-period whose level lies further than tolerance from the settled peak.
 
     The settled peak is the carrier peak from settled_from to stop; start is returned when every
-    half-period is inside the band."""
+    half-period is inside the band. With leading, the carrier's opening half-period is judged too."""
     settled = carrier_peak(times, values, settled_from, stop, minimum_periods)
     late = start
-    for end, level in half_periods(times, values, start, stop):
+    for end, level in half_periods(times, values, start, stop, leading=leading):
         if abs(abs(level) - settled) > tolerance:
             late = end
     return late, settled
@@ -164,6 +170,31 @@ def rising_edges(times, values, low, high):
             edges.append(times[index])
             armed = False
     return edges
+
+
+def falling_edges(times, values, high, low):
+    """Times at which the trace falls through low after last being above high."""
+    return rising_edges(times, [-value for value in values], -high, -low)
+
+
+def last_below(times, values, before, level):
+    """Last sample time up to before at which the trace is at or below level."""
+    _check_trace(times, values)
+    found = [time for time, value in zip(times, values) if time <= before and value <= level]
+    if not found:
+        raise MeasureError(f"the trace is never at or below {level:g} up to {before:g} s")
+    return found[-1]
+
+
+def extreme_while(times, values, flags, pick):
+    """Lowest (pick min) or highest (pick max) value over the samples whose flag is set."""
+    _check_trace(times, values)
+    if len(flags) != len(values):
+        raise MeasureError(f"trace has {len(values)} values and {len(flags)} flags")
+    chosen = [value for value, flag in zip(values, flags) if flag]
+    if not chosen:
+        raise MeasureError("no sample has its flag set")
+    return pick(chosen)
 
 
 def _curve(rails, peaks):
