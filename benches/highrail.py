@@ -59,7 +59,7 @@ wrdata ovem_run.txt {' '.join(COLUMNS[1:])}
                                     held, max)
     (gate, gate_device), (drain, drain_device) = stress.worst(log, found)
 
-    print(f"release_us = {1e6 * releases[0]:.4g}")
+    print(f"release_us = {1e6 * releases[-1]:.4g}")
     print(f"peak_v = {peak:.4g}")
     print(f"peak_ratio = {highest / measure.extreme_while(times, table['vrail'], held, min):.4g}")
     print(f"vgs_max_v = {gate:.4g}")

@@ -21,7 +21,7 @@ def report(times, table, good, rest, rise, log, found):
     releases = measure.falling_edges(times, rest, 0.7, 0.3)
     if not releases:
         raise measure.MeasureError("REST was never released")
-    release = releases[0]
+    release = releases[-1]
     rising = measure.last_below(times, good, rise, RISE_FROM)
     before = [time <= rising for time in times]
     resting = [time < release for time in times]
