@@ -343,6 +343,32 @@ Highrail longer than its settling
    of OUTP, OUTN and VAMP over VDD was the same by 4.5 us as by 15 us. The run now stops at 4.5 us and reads the
    peak from 2 us; at tt every figure came out as before, at 43 s of CPU against 177 s.
 
+Winding end below ground at rest
+   Both 1.5 kOhm rest paths returned to VSS, so the stored current that left one end of the winding came back
+   into the other below ground: clockstop on the extracted core held the returning end at -0.52 V for about
+   0.3 us at each entry into rest (tt, plus 2%), on the legs' drain junctions. The paths now return to VAMP,
+   which carries none of the stored current because it leaves through one path and returns through the other.
+   The first trial kept the 4 um switches, now with their sources at VAMP: the body effect left them about
+   0.3 mA, so at ss_cold with 3.6 V on SENSE the end that took the current rose to 3.07 V, over the 3.0 V rail
+   (clockstop's deck, phase 1, peak ratio 1.024). At 24 um the ends sit within about 0.55 V of VAMP, the lowest
+   at 0.050 V and the highest at 0.652 of the rail in the same run (0.028 V lowest at tt, plus 2%, with the
+   narrow switch).
+
+Start-up windows that could miss what they watch
+   startcarrier ended its at-rest window at RGOOD's first rise, so a glitch ended it early, and judged settling
+   only from whole half-periods after RGOOD's rise, which skipped the carrier's opening half-period. The window
+   now runs to REST's last release and the opening half-period is judged with the rest. Below about 0.6 V REST
+   is not yet driven high (0.09 V on a 0.5 V rail at tt), so its first fall through 30% of the rail is an
+   artefact of the ramp; the bench takes the last. No figure but rgood_rises is printed unless RGOOD rose
+   exactly once.
+
+Highrail passed a dead carrier
+   highrail started from the operating point at 3.6 V and judged only maxima, so a carrier that never started
+   passed it. It now ramps the rail and SENSE from 0 to 3.6 V in 1 us with CLK running, and high_rail_peak
+   needs at least 1.2 V. At ss_cold REST is released 16.4 us in and the carrier is within 2 mV of its plateau
+   (1.251 V) 1.6 us later, so the run stops at 20.5 us and reads the peak over its last 2.5 us. At ff_hot it
+   reads 1.364 V and 0.462 of the rail, as the run from the operating point did (170 s of CPU).
+
 Fault builds collided in the kit's PCell library
    With two planted faults that rebuild the drawing, ``make test`` ran both builds at once, and one stopped on
    importing the kit's PCell library: it writes preprocessed modules under fixed names in the temporary folder
