@@ -71,6 +71,11 @@ XTN1 TN QC VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 XTN2 SB QC TN VSS sg13_hv_nmos w=1u l=0.6u ng=1
 XTP3 TP SB VSS VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ feedback sets the hysteresis
 XTN3 TN SB VDD VSS sg13_hv_nmos w=1u l=0.6u ng=1
-XOP RGOOD SB VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
-XON RGOOD SB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+* The pull-up draws its current from two bias units, so it stays off until the bias runs. SB lags the rail
+* until about 0.65 V, and without them XOP pulled RGOOD up with the rail in that time.
+XOSa OS PBR VDD VDD sg13_hv_pmos w=10u l=5u ng=1 $ 5 uA, rise in about 0.2 us
+XOSb OS PBR VDD VDD sg13_hv_pmos w=10u l=5u ng=1
+XOP RGOOD SB OS VDD sg13_hv_pmos w=2u l=0.5u ng=1
+XON RGOOD SB VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1
+XOCAP RGOOD VSS cap_cmim w=14.1u l=14.1u $ 0.3 pF, holds the kick from SB's snap to a few percent
 .ends ovem_refgood

@@ -44,7 +44,10 @@ REFERENCE = {"VBG", "VREFI", "VREF", "NBIAS"}
 RAIL_FOLLOWERS = ("Xbuffer/PB", "Xbandgap/SU", "Xbandgap/PG")
 # in bus order: the comparator outputs, high-impedance and tied to VREFI through their pairs, far from
 # the fast edges of SB and RGOOD
-DIGITAL = ["Xrefgood/" + net for net in ("OA", "OB", "OC", "OAB", "OBB", "OCB", "YB", "SY", "QC", "SB")] + ["RGOOD"]
+DIGITAL = ["Xrefgood/" + net for net in ("OA", "OB", "OC", "OAB", "OBB", "OCB", "YB", "SY", "QC", "SB")]
+# RGOOD's bus stands a quiet gap clear of SB and QC. Beside SB it took 62 fF, through which SB, lagging the
+# rail at start-up, lifted the flag.
+FLAG = ["RGOOD"]
 
 LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
@@ -499,12 +502,13 @@ def route(drawing, rows, npn, ports):
     reference = [net for net in buses if (net in REFERENCE or net.startswith(("Xbandgap/", "Xbuffer/")))
                  and net not in RAIL_FOLLOWERS] + list(RAIL_FOLLOWERS) + ["VDD"]
     digital = sorted((net for net in buses if net in DIGITAL), key=DIGITAL.index)
-    middle = [net for net in buses if net not in reference and net not in digital]
+    flag = [net for net in buses if net in FLAG]
+    middle = [net for net in buses if net not in reference and net not in digital and net not in flag]
     middle.sort(key=lambda net: (not net.startswith("TRIM"), net != "VSS"))
     origin_x = 1.5
     bus_x = {}
     x = origin_x + 0.5
-    for group in (reference, middle, digital):
+    for group in (reference, middle, digital, flag):
         for net in group:
             bus_x[net] = x
             x += BUS_PITCH
@@ -525,7 +529,7 @@ def route(drawing, rows, npn, ports):
         tracks = []
         assigned = {}
         for left, right, net in spans:
-            if net in RAIL_FOLLOWERS[1:]:
+            if net in RAIL_FOLLOWERS[1:] or net in FLAG:
                 # a track of its own, with an empty track on each side
                 tracks.extend([float("inf")] * 3)
                 assigned[net] = (len(tracks) - 2, left, right)
