@@ -214,23 +214,55 @@ Buffer overshoot at ss_cold with 50 pF
    startcarrier --corner ss_cold`` on the extracted core then read VREFI's overshoot as 0.12% (pin open) and
    0.37% (50 pF), with RGOOD and the settled carrier at 20.1 and 21.7 us.
 
-RGOOD glitch at the bottom of the ramp (open)
-   On this drawing ``make test`` counted two rises of RGOOD at ff_hot (rgood_once, both pin loads): at 1.44 us,
-   with the rail near 0.5 V, RGOOD followed it up to 75% of the rail and fell again before the real rise at
-   16.5 us. The same blip, smaller, shows at tt in the start-up plot. The timer is not the cause: in the ff_hot
-   start-up deck, cut at 4 us, the timer at 1.5, 1.75, 2 and 2.5 pF gives the same blip (0.747 to 0.754 of the
-   rail) with QC below 0.04 V, and a whole startcarrier run at ff_hot with 1.75 pF still counted two rises. With
-   QC low, the Schmitt trigger's output should hold RGOOD low; at 0.5 V its stacked pull-up is too weak to do
-   so. The previous ``make test``, on the drawing before the buffer and timer change, counted one rise at
-   ff_hot, and what moved the blip over half the rail is not found yet; deleting the extracted couplings from
-   TRIM4 and VDD to the detector's nodes in the same trial left it (0.78 of the rail). In that trial the
-   Schmitt trigger's output SB lags the rail: its two stacked PMOS, at 0.4 V of gate drive, cannot lift SB as
-   fast as the rail rises, so XOP, whose gate is SB, turns RGOOD on with the rail until SB catches up at 1.6 us.
-   The 62 fF of wiring between RGOOD and SB helps (deleted, the blip reached 0.97 of the rail); an ideal 50 or
-   100 fF from SB to VDD, which makes SB follow the ramp, left 0.57 and 0.52, and 300 fF 0.53 (at 0.47 us).
-   XOP at four times the length left 0.55, and with XON four times wider as well 0.49, too close to half the
-   rail to count as a fix. At 0.5 V no gate of the detector is yet defined, so the output needs a pull-down that
-   wins at that rail; the fix is not made yet, and rgood_once stays in signoff/pending.
+RGOOD glitch at the bottom of the ramp
+   ``make test`` counted two rises of RGOOD at ff_hot in startcarrier (rgood_once, both pin loads). At 1.44 us,
+   with the rail near 0.5 V, RGOOD followed the rail to 75% of it and fell again before the real rise. The
+   timer was not the cause, since QC stayed below 0.04 V. The Schmitt trigger's output SB lags the rail up to
+   about 0.65 V, because its stacked PMOS have little gate drive there, and then snaps up. Until it does, XOP,
+   whose gate is SB, turned RGOOD on with the rail while XON, on the same gate, was still off. RGOOD's bus and
+   channel tracks also ran beside SB's for 62 fF.
+
+   The pull-up now draws its current from two bias-mirror units (XOSa and XOSb, 5 uA), which pass nothing
+   until the bias runs, so the pull-down is defined before the pull-up can act. XON is twice as wide, and 0.3 pF
+   of cap_cmim from RGOOD to VSS absorbs the kick of SB's snap through XON's gate and the remaining wiring.
+   In the layout RGOOD's bus stands a quiet gap clear of SB and QC, and its channel tracks have an empty track
+   on each side, which takes the coupling to SB from 62 to 20 fF. The rise now takes about 0.1 to 0.2 us. With
+   0.1 pF in place of 0.3 pF the trial deck below read 10% of the rail at tt and ff_hot.
+
+   The table gives RGOOD's highest fraction of the rail while it is low, from a rail of 0.5 V, on the extracted
+   core. The 10 us ramp is a trial deck (the core with the modulator at rest and the clock watch on RGOOD,
+   4 us simulated, about 7 s of CPU a corner; the deck is not kept), where the stage before the fix read 0.65
+   at tt, 0.60 at ss_cold and 0.74 at ff_hot. The 1 ms ramp is ``signoff sim signoff/ovem.toml railsweep``
+   (rgood_low_frac), at the crossings through benches/crossings.toml.
+
+   ==========  ===========  ===========
+   corner      10 us ramp   1 ms ramp
+   ==========  ===========  ===========
+   tt          0.051        0.041
+   ss_cold     0.047        0.050
+   ff_hot      0.054        0.00001
+   ss_hot      0.047        0.00008
+   ff_cold     0.055        0.053
+   ff_hot_low  0.054        0.00001
+   ss_bcs      0.055        0.057
+   ff_wcs      0.047        0.00005
+   ==========  ===========  ===========
+
+   ``signoff sim signoff/ovem.toml startcarrier --corner ff_hot`` on the extracted core then counted one rise
+   (rgood_rises 1 with the pin open and with 50 pF, at 13.33 and 13.91 us), with RGOOD at most 5.4% of the rail
+   before it and a 10 to 90% edge of 0.12 us. In the trial deck run on to the rise, RGOOD rises 0.14 us later
+   than before at tt, 0.23 us at ss_cold and 0.10 us at ff_hot.
+
+Rail sweep on the transient fallback at ss_cold
+   railsweep's dc sweep from 1.0 V failed its first point at ss_cold (gmin and source stepping), and ngspice
+   took a transient operating point in its place without failing. The deck now turns the fallback off with
+   ``optran 1 1 1 0 1u 0`` (a zero step deselects it), so a failed point stops the run, and allows 500 newton
+   iterations (itl1 and itl2), with which the first point converges. A sweep run down from 3.3 V stopped near
+   1.5 V at the default limits, where the bandgap leaves regulation, and took twice the CPU at 500 iterations.
+   A sweep that ends short prints no figure. With the
+   fallback off the figures are those of before at tt and ff_hot (0.091% and 2.84 V, 0.153% and 2.83 V), and at
+   ss_cold 0.068% and 2.85 V, the same as the sweep down to 1.0 V. No log of the eight corners shows a transient
+   operating point.
 
 Operating point of the whole circuit at the corners
    On the extracted core three whole-circuit runs of ``make test`` stopped or went wrong at their operating
