@@ -21,6 +21,10 @@ Rvea vea 0 1meg
 Rpin vref 0 1meg
 
 .control
+* a failed operating point stops the run: ngspice exits on the error instead of falling back on a
+* transient operating point, which it reports only as a note
+set strict_errorhandling
+optran 1 1 1 0 1u 0
 option numdgt=12
 * FB 1 V and 0.5 V above VREFI, within the swing of VEA in use
 op

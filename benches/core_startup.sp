@@ -25,6 +25,10 @@ XNfollow vdd vea vamp 0 sg13_hv_nmos w=36u l=0.6u ng=6
 Rsink vamp 0 20k
 
 .control
+* a failed operating point stops the run: ngspice exits on the error instead of falling back on a
+* transient operating point, which it reports only as a note
+set strict_errorhandling
+optran 1 1 1 0 1u 0
 op
 let final = v(vref)
 let tread = v(read)

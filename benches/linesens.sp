@@ -24,6 +24,10 @@ Xmodulator vdd 0 vea vref nbias ph1 ph2 rest outp outn ovem_modulator
 Rprimary outp outn 2.7k
 
 .control
+* a failed operating point stops the run: ngspice exits on the error instead of falling back on a
+* transient operating point, which it reports only as a note
+set strict_errorhandling
+optran 1 1 1 0 1u 0
 option numdgt=12
 dc vstep 0 1 1
 let sensitivity = 1000*abs((v(vref)[1] - v(vref)[0])/(v(vdd)[1] - v(vdd)[0]))

@@ -26,6 +26,10 @@ Rprimary outp outn 2.7k
 
 .param probe_v=1 probe_i=0
 .control
+* a failed operating point stops the run: ngspice exits on the error instead of falling back on a
+* transient operating point, which it reports only as a note
+set strict_errorhandling
+optran 1 1 1 0 1u 0
 ac dec 20 1 1g
 let v_voltage = v(eao)
 let i_voltage = i(vprobe)

@@ -27,6 +27,10 @@ ROUTN outn 0 1meg
 * every clear is off, and in 2 of 30 samples the operating point left it at 2 V with RGOOD low, a
 * state that the transient leaves within 0.5 us
 .control
+* a failed operating point stops the run: ngspice exits on the error instead of falling back on a
+* transient operating point, which it reports only as a note
+set strict_errorhandling
+optran 1 1 1 0 1u 0
 op
 let vref = v(vref)
 echo vref_v = $&vref

@@ -49,6 +49,10 @@ Cwnbias nbias 0 30f
 
 .control
 set num_threads=1
+* a failed operating point stops the run: ngspice exits on the error instead of falling back on a
+* transient operating point, which it reports only as a note
+set strict_errorhandling
+optran 0 1 1 0 1u 0
 option reltol=1e-4
 save v(outp) v(outn) v(xmodulator.vamp) i(vclockpath) i(vmodulator)
 tran 2n 19.5u 0 10n

@@ -24,6 +24,10 @@ ROUTP outp 0 1meg
 ROUTN outn 0 1meg
 
 .control
+* a failed operating point stops the run: ngspice exits on the error instead of falling back on a
+* transient operating point, which it reports only as a note
+set strict_errorhandling
+optran 1 1 1 0 1u 0
 noise v(vref) vsup dec 20 10 100k
 setplot noise2
 let total = 1e6*onoise_total

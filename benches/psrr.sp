@@ -26,6 +26,10 @@ ROUTP outp 0 1meg
 ROUTN outn 0 1meg
 
 .control
+* a failed operating point stops the run: ngspice exits on the error instead of falling back on a
+* transient operating point, which it reports only as a note
+set strict_errorhandling
+optran 1 1 1 0 1u 0
 ac dec 20 1 10k
 meas ac worst max vdb(vref) from=1 to=10k
 let psrr = -worst

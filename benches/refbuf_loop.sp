@@ -32,6 +32,10 @@ VSTIM stim 0 dc 0 ac 1
 CSTIM stim xcore.vbg 1k
 
 .control
+* a failed operating point stops the run: ngspice exits on the error instead of falling back on a
+* transient operating point, which it reports only as a note
+set strict_errorhandling
+optran 1 1 1 0 1u 0
 ac dec 40 1 100meg
 let loop = v(xcore.vrefi)/(v(xcore.vbg) - v(xcore.vrefi))
 let phase = 180/pi*cph(loop)

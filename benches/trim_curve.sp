@@ -30,9 +30,10 @@ ROUTP outp 0 1meg
 ROUTN outn 0 1meg
 
 .control
-* at ss_cold the op at code 16 falls back on the transient op, whose default 10 us left vref 0.2% short,
-* so the fallback runs for 300 us
-optran 1 1 1 100n 300u 0
+* a failed operating point stops the run: ngspice exits on the error instead of falling back on a
+* transient operating point, which it reports only as a note
+set strict_errorhandling
+optran 1 1 1 0 1u 0
 
 * every op opens a plot of its own, so the curve is kept in a plot made for it
 op

@@ -29,6 +29,10 @@ Xmodulator vdd 0 vea vref nbias ph1 ph2 rest outp outn ovem_modulator
 Rprimary outp outn 2.7k
 
 .control
+* a failed operating point stops the run: ngspice exits on the error instead of falling back on a
+* transient operating point, which it reports only as a note
+set strict_errorhandling
+optran 1 1 1 0 1u 0
 * the dc carrier crosses 0.7 V; a code step moves the crossing by 0.25 %
 * values pass between analyses as shell variables, since each dc run opens a new plot
 option temp=27
