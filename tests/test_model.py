@@ -186,6 +186,31 @@ def test_garbled_or_missing_print_fails():
         blocks.read_printed("", names)
 
 
+
+def test_transient_operating_point_refused():
+    solved = (CASES / "model_core_tt.log").read_text()
+    fallback = (CASES / "model_core_fallback.log").read_text()
+    assert blocks.solved(solved, "core") == solved
+    with pytest.raises(blocks.BlockError):
+        blocks.solved(fallback, "core")
+    # the same figures are printed either way, so only the note tells the runs apart
+    names = blocks.core_names(corner=True)
+    assert blocks.read_printed(fallback, names) == blocks.read_printed(solved, names)
+
+
+def test_run_deck_refuses_the_fallback(tmp_path, monkeypatch):
+    logs = {name: (CASES / f"model_core_{name}.log").read_text() for name in ("tt", "fallback")}
+    monkeypatch.setattr(blocks.circuit, "batch_with_fallback", lambda folder, name, text: (logs[name], 1.0))
+    assert blocks.run_deck(tmp_path, "tt", "deck") == logs["tt"]
+    with pytest.raises(blocks.BlockError):
+        blocks.run_deck(tmp_path, "fallback", "deck")
+
+    def failed(folder, name, text):
+        raise blocks.circuit.RunError("ngspice exited 1")
+    monkeypatch.setattr(blocks.circuit, "batch_with_fallback", failed)
+    with pytest.raises(blocks.BlockError):
+        blocks.run_deck(tmp_path, "tt", "deck")
+
 def linear_readings(veas):
     return [(vea, 0.8 * (vea - 0.9), 0.95 * 0.8 * (vea - 0.9)) for vea in veas]
 

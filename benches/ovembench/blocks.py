@@ -13,6 +13,9 @@ MODULATOR_FIRST = 4e-6
 MODULATOR_DWELL = 3.2e-6
 MODULATOR_COLUMNS = ["time", "vpri", "vamp", "veain"]
 PRINTED = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.I | re.M)
+# ngspice's note when every stepping method failed and a transient run stands in for the operating point;
+# its stderr lands anywhere in the log
+TRANSIENT_OP = re.compile(r"transient op started", re.I)
 
 # design leg gain, used only to centre the modulator's levels
 LEG_DESIGN = 0.97
@@ -35,13 +38,22 @@ def trim_lines(code, high):
                      for bit, value in enumerate(circuit.code_bits(code)))
 
 
+def solved(log, name):
+    """The log, or BlockError when its operating point came from ngspice's transient fallback, which leaves the
+    reference-good timer part of the way up and the reference short of its final value."""
+    if TRANSIENT_OP.search(log):
+        raise BlockError(f"{name}: the operating point failed and ngspice fell back on a transient one")
+    return log
+
+
 def run_deck(folder, name, text):
     """One ngspice batch run in folder, again with gear if a trapezoidal run stops on its time step; its log, or
-    BlockError when ngspice fails or reports an error."""
+    BlockError when ngspice fails, reports an error or falls back on a transient operating point."""
     try:
-        return circuit.batch_with_fallback(folder, name, text)[0]
+        log = circuit.batch_with_fallback(folder, name, text)[0]
     except circuit.RunError as error:
         raise BlockError(str(error)) from error
+    return solved(log, name)
 
 
 def read_printed(log, names):
