@@ -7,8 +7,10 @@ ovem reference drift over temperature after trim at 27 C
 VSUP sup 0 {vdd}
 RSUP sup vdd 1
 
-* trim bits from the code source
-VCODE code 0 16
+* trim bits from the code source, which counts from 16 as the step rises: code 0's operating point fails
+* from cold at tt, while code 16's converges and the sweep carries it on through 31 and round to 15
+VSTEP step 0 0
+BCODE code 0 V = v(step) + 16 - 32*floor((v(step) + 16)/32 + 0.01)
 BT4 bit4 0 V = {vdd}*(floor(v(code)/16 + 0.01) - 2*floor(v(code)/32 + 0.01))
 BT3 bit3 0 V = {vdd}*(floor(v(code)/8 + 0.01) - 2*floor(v(code)/16 + 0.01))
 BT2 bit2 0 V = {vdd}*(floor(v(code)/4 + 0.01) - 2*floor(v(code)/8 + 0.01))
@@ -36,9 +38,13 @@ ROUTP outp 0 1meg
 ROUTN outn 0 1meg
 
 .control
+* a failed operating point stops the run: ngspice exits on the error instead of falling back on a
+* transient operating point, which it reports only as a note
+set strict_errorhandling
+optran 0 1 1 0 1u 0
 * every code at 27 C, the one nearest the design value wins
 option temp=27
-dc vcode 0 31 1
+dc vstep 0 31 1
 let deviation = abs(v(vref) - v(design))
 let best = 0
 let index = 1
@@ -48,11 +54,14 @@ while index < 32
   end
   let index = index + 1
 end
-echo code = $&best
+let code = best + 16 - 32*floor((best + 16)/32 + 0.01)
+echo code = $&code
 * a fresh operating point after the code sweep left VREF near 2.3 V at -40 C; reset clears that state
 set chosen = "$&best"
 reset
-alter vcode dc = $chosen
+* reset brings the direct step back
+optran 0 1 1 0 1u 0
+alter vstep dc = $chosen
 
 dc temp -40 125 1
 meas dc vmax max v(vref)

@@ -33,7 +33,7 @@ ROUTN outn 0 1meg
 * a failed operating point stops the run: ngspice exits on the error instead of falling back on a
 * transient operating point, which it reports only as a note
 set strict_errorhandling
-optran 1 1 1 0 1u 0
+optran 0 1 1 0 1u 0
 
 * every op opens a plot of its own, so the curve is kept in a plot made for it
 op
