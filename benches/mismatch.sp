@@ -23,9 +23,9 @@ Xmodulator vdd 0 vea vref nbias ph1 ph2 rest outp outn ovem_modulator
 ROUTP outp 0 1meg
 ROUTN outn 0 1meg
 
-* RGOOD is read after 10 us from the operating point: the timer node has no DC path to ground once
-* every clear is off, and in 2 of 30 samples the operating point left it at 2 V with RGOOD low, a
-* state that the transient leaves within 0.5 us
+* RGOOD is read 10 us after the operating point, so that the flag must also hold in a transient from it.
+* Two samples of an earlier drawing read RGOOD low with the timer at 2 V, the state in which ngspice's
+* 10 us transient fallback leaves it; the fallback is off below.
 .control
 * a failed operating point stops the run: ngspice exits on the error instead of falling back on a
 * transient operating point, which it reports only as a note

@@ -569,9 +569,12 @@ The source is extraction, and each row is the run
 ``signoff sim signoff/ovem.toml trim_curve --corner CORNER --at temp=27 -j 1 --out build/dev/sheet_trim_curve_CORNER``.
 The curve is monotonic at every corner, and the largest step is the carry from code 15 to 16. The mean step is
 about 4% larger than the 0.25% that the bench's computed code assumes, so a code 13 or more steps from 16 can
-land one step past the best one, which the confirming run catches. At ss_cold the operating point at code 16
-converges only through ngspice's transient fallback (after code 15), and it reads 0.005% above an operating point
-of code 16 alone, which accounts for the smallest step there.
+land one step past the best one, which the confirming run catches. At ss_cold the operating point at code 16 of
+that drawing converged only through ngspice's transient fallback (after code 15) and read 0.005% above an
+operating point of code 16 alone, which accounts for the smallest step there. The bench now runs without the
+fallback, and on the present drawing every code solves at ss_cold and 27 C (the same run with
+``--out build/try_trim_curve_ss_cold_27``): 1.0375 V at code 16, steps of
+0.246% to 0.296% (0.256% mean), -4.12% at code 0 and +3.83% at code 31.
 
 Application notes
 -----------------

@@ -139,9 +139,11 @@ VREFI kicked at the release
 
 RGOOD low in the spread bench
    In 2 of 30 samples the operating point left the timer node at 2 V with RGOOD low (mismatch, tt, extracted
-   core). With every clear off the node has no DC path but its charging source, and the solver stopped short of
-   the rail; a transient from that point lifts RGOOD within 0.5 us. The bench now reads RGOOD 10 us after the
-   operating point.
+   core). With every clear off the node has no DC path but its charging source, and the solver was taken to have
+   stopped short of the rail; a transient from that point lifts RGOOD within 0.5 us. The bench now reads RGOOD
+   10 us after the operating point. The logs were not kept, but 2 V is where ngspice's transient fallback leaves
+   the timer (Operating points from the transient fallback), so those two operating points were most likely
+   that fallback and not solved ones.
 
 Extracted core too slow to simulate
    A whole-circuit run on the extracted core took 3.2 times the CPU time of the schematic core (a 5 us start-up
@@ -349,3 +351,39 @@ Fault builds collided in the kit's PCell library
    and deletes them, so the other build's file was gone. layout/ovem_core.py now imports it with a temporary
    folder of its own. Three drawings started together then all finished, and the extracted netlist came out
    byte-identical; the whole of ``make test`` was not rerun after this change.
+
+Operating points from the transient fallback
+   When the direct step, gmin stepping and source stepping all fail, ngspice runs a transient from zero, 10 us in
+   100 ns steps by default, and takes its end as the operating point. It says so only in a note ('Transient op
+   started') and exits 0, so a deck reads the unsettled circuit as solved. Forced at code 16 in trim_curve's
+   circuit (``optran 0 0 0 100n 10u 0``, extracted core), the 10 us transient leaves VREF at 1.0325 V against the
+   solved 1.0332 V at tt and at 1.0333 V against 1.0351 V at ss_cold (0.17% short), with the timer at 1.97 and
+   1.05 V and RGOOD low. After 40 us both have settled with RGOOD high. A VREF at code 16 left short in this way
+   explains trim_curve's range, which is read against code 16, coming out 0.2% short at ss_cold with the default
+   fallback, and the timer at 2 V is the state of the two spread samples with RGOOD low. In the last ``make
+   test`` the fallback also carried drift_trimmed's code sweep at tt. Run at ss_cold, the same deck's temperature
+   sweep fell back at its first point (-40 C) and read 10.37 ppm/C against 9.74 ppm/C when solved, with VREF about
+   1 mV low over the whole sweep.
+
+   Every deck whose figures rest on an operating point (startup, core_startup, mismatch, trim_mismatch,
+   loop_gain, refbuf_loop, psrr, noise, linesens, closed_gain, drift, drift_trimmed, trim_curve, modulator) now
+   turns the fallback off with a zero step (``optran 1 1 1 0 1u 0``) and sets ``strict_errorhandling``, so ngspice
+   exits at a failed analysis and prints no figure after it. Without the second, drift_trimmed at tt still printed
+   code 0 and 150.9 ppm/C after its failed sweep. The model bench's block runs refuse a log that shows the note.
+   The whole-circuit command benches keep their 40 us fallback (Operating point of the whole circuit at the
+   corners). Where an operating point converges nothing changes, since the fallback runs only after every
+   stepping method has failed. Run at tt, ss_cold and ff_hot on the extracted core, every deck solved its
+   operating points except the two below, each printed the figures of the last ``make test`` where that run had
+   them, and all 30 spread samples read the same VREF as there and RGOOD high, with no fallback in any log.
+
+Trim code 0 without the transient fallback
+   With the fallback off, the operating point at code 0 failed at tt in drift_trimmed and trim_curve: dynamic
+   gmin stepping lost a pivot, and true gmin and source stepping failed after it. In trim_curve, skipping the
+   direct step (``optran 0 1 1 0 1u 0``, as the modulator bench's ``noopiter``) reaches code 0 by dynamic gmin
+   stepping. Every code then reads within 1e-7 of the runs with the direct step at ss_cold and ff_hot, and within
+   3e-9 of the old deck's 300 us fallback at tt, in about half the CPU time at ss_cold. drift_trimmed's DC sweep
+   failed at code 0 even without the direct step, so its code source now counts from 16 as the index rises: the
+   sweep starts from the solved code 16 and carries it through 31 and round from 0 to 15. It keeps code 16 and
+   7.96 ppm/C at tt, and reads code 14 and 9.74 ppm/C at ss_cold and code 17 and 7.52 ppm/C at ff_hot, where the
+   old deck read the same. At ss_cold its highest VREF, 1.03182 V at 21 C, lies 0.04 mV under trim_curve's solved
+   operating point at code 14 and 27 C, while the old run's highest was 1.03080 V.
