@@ -18,6 +18,7 @@ XNs pr gx vx VSS sg13_hv_nmos w=4u l=1u
 XRt vx VSS VSS rppd w=0.5u l=78u b=7 $ 320 kOhm, 2.5 uA
 XPd pr pr VDD VDD sg13_hv_pmos w=4u l=8u
 XCg gx VSS cap_cmim w=8u l=8u $ 96 fF, damps the vx loop
+XCb VDD bp cap_cmim w=20u l=20u $ 0.6 pF, holds the mirror gates against the detectors' drain swing
 
 * ramps, reset while the clock is high and while it is low
 XPhi high pr VDD VDD sg13_hv_pmos w=1u l=8u $ a quarter of the timing current

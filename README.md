@@ -130,10 +130,11 @@ from those runs (it needs matplotlib, which nothing else uses).
 ## Start-up and rest
 
 REST holds both high sides off and both low sides on, with the primary drained through about 1.5 kOhm on each
-side, and clears the divide-by-two. The clock watch asserts REST while RGOOD is low and after about 0.41 us
-without a CLK edge, and releases it on a falling CLK edge after five edges. RGOOD, from ovem_refgood, rises once
-VREFI has stayed within about 25 mV of VBG for about 7 us, the rail is above about 2.84 V against VBG and the
-loop has headroom; it has hysteresis and rises once per start (startcarrier, rgood_once). The primary sees no
+side, and clears the divide-by-two. The clock watch asserts REST while RGOOD is low and after about 0.44 us
+without a CLK edge, and releases it on a falling CLK edge after five edges. The timeout is about four times a
+320 kOhm rppd by the 0.29 pF ramp capacitance, so it follows only the rppd and cmim corners. RGOOD, from
+ovem_refgood, rises once VREFI has stayed within about 25 mV of VBG for about 7 us, the rail is above about 2.84 V
+against VBG and the loop has headroom; it has hysteresis and rises once per start (startcarrier, rgood_once). The primary sees no
 carrier until then (start_at_rest) and the carrier settles within 0.05 V by 15.9 to 17.0 us of a 10 us ramp at
 tt (start_settled). On a high rail the clamp in the modulator senses VAMP against VREF and pulls VEA down, holding
 the carrier at 1.30 V at tt (highrail). At the set point the primary overshoots the plateau at each edge and
