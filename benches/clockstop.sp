@@ -41,7 +41,7 @@ Xtransformer outp outn secp secn bench_transformer
 .control
 * a failed operating point falls back to a transient one, which must outlast the reference-good timer
 optran 0 1 1 10n 40u 0
-save v(outp) v(outn) v(vdd) v(xdut.xmodulator.vamp) v(phaseflag)
+save v(outp) v(outn) v(vdd) v(xdut.xmodulator.vamp) v(phaseflag) v(clk) v(xdut.rest)
 tran 2n 25.8u 0 5n
 let simulated_us = 1e6*time[length(time) - 1]
 echo simulated_us = $&simulated_us
@@ -71,12 +71,51 @@ while index < 5
   let index = index + 1
 end
 
+* idle timeout of each stop, from the clock's last edge to REST through half the rail
+let half = 0.5 * mean(v(vdd))
+let opened = stops + shift - 0.1u
+let closed = restarts + shift - 0.02u
+let from = opened[0]
+let to = closed[0]
+meas tran edge1 when v(clk)=$&half cross=last from=$&from to=$&to
+meas tran rest1 when v(xdut.rest)=$&half rise=1 from=$&from to=$&to
+let from = opened[1]
+let to = closed[1]
+meas tran edge2 when v(clk)=$&half cross=last from=$&from to=$&to
+meas tran rest2 when v(xdut.rest)=$&half rise=1 from=$&from to=$&to
+let from = opened[2]
+let to = closed[2]
+meas tran edge3 when v(clk)=$&half cross=last from=$&from to=$&to
+meas tran rest3 when v(xdut.rest)=$&half rise=1 from=$&from to=$&to
+let from = opened[3]
+let to = closed[3]
+meas tran edge4 when v(clk)=$&half cross=last from=$&from to=$&to
+meas tran rest4 when v(xdut.rest)=$&half rise=1 from=$&from to=$&to
+let timeout1 = 1e6 * (rest1 - edge1)
+let timeout2 = 1e6 * (rest2 - edge2)
+let timeout3 = 1e6 * (rest3 - edge3)
+let timeout4 = 1e6 * (rest4 - edge4)
+compose timeouts values $&timeout1 $&timeout2 $&timeout3 $&timeout4
+let longest = vecmax(timeouts)
+let shortest = vecmin(timeouts)
+
+* lowest of OUTP and OUTN while REST is asserted
+let resting = v(xdut.rest) gt half
+let lowest = vecmin(v(outp) * resting + 10 * (1 - resting))
+let lowest = min(lowest, vecmin(v(outn) * resting + 10 * (1 - resting)))
+if lowest > 5
+  let valid = 0
+end
+
 let highest = vecmax(v(outp))
 let highest = max(highest, vecmax(v(outn)))
 let highest = max(highest, vecmax(v(xdut.xmodulator.vamp)))
 let ratio = highest / vecmin(v(vdd))
 if valid > 0.5
   echo "peak_ratio = $&ratio"
+  echo "timeout_max_us = $&longest"
+  echo "timeout_min_us = $&shortest"
+  echo "rest_low_v = $&lowest"
 else
   echo "the carrier did not run before a stop, or did not rest during one"
 end
