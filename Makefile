@@ -6,8 +6,8 @@ EXTRACTED_SOURCE := the extracted ovem_core with the other cells as schematics
 CROSSING_CORNERS := ss_hot ff_cold ff_hot_low ss_bcs ff_wcs
 CROSSING_BENCHES := railsweep startup refbuf_loop loop_gain carrier
 CROSSING_LOGS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)__$(bench).log))
-# the clock watch's timeout at both ends of the temperature range, and its duty case
-CROSSING_LOGS += build/crossings/ss_hot__clockstop.log build/crossings/ff_cold__clockstop.log build/crossings/ff_cold__clockduty.log
+# the clock watch's timeout at every crossing, and its duty case
+CROSSING_LOGS += $(foreach corner,$(CROSSING_CORNERS),build/crossings/$(corner)__clockstop.log) build/crossings/ff_cold__clockduty.log
 AT_startup := --at ramp=1e-5
 AT_refbuf_loop := --at cpin=5e-11
 

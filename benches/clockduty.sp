@@ -1,4 +1,4 @@
-ovem with a 30/70% clock and then a 70/30% clock, rail at the set point
+ovem with a 30/70% clock and then a 70/30% clock, SENSE at the set point
 .include $ROOT/cells/ovem_core.sp
 .include $ROOT/cells/ovem.sp
 .include $ROOT/benches/transformer.sp
@@ -6,8 +6,11 @@ ovem with a 30/70% clock and then a 70/30% clock, rail at the set point
 * clock edges stop the default tolerance with 'timestep too small', so this run tightens reltol
 .option reltol=1e-4
 
-Vsupply supply 0 3.3
+Vsupply supply 0 {vdd}
 Rsupply supply vdd 0.5
+
+Vsense sensesource 0 3.3
+Rsense sensesource sense 100
 
 Rtrim0 0 trim0 1k
 Rtrim1 0 trim1 1k
@@ -22,7 +25,7 @@ Vselect select 0 pwl(0 0 2.69u 0 2.691u 1)
 Bclock clocksource 0 v=v(vdd)*(v(short)*(1-v(select)) + v(long)*v(select))
 Rclock clocksource clk 100
 
-Xdut vdd vdd 0 clk trim0 trim1 trim2 trim3 trim4 vref outp outn ovem
+Xdut vdd sense 0 clk trim0 trim1 trim2 trim3 trim4 vref outp outn ovem
 Cvref vref 0 10p
 Xtransformer outp outn secp secn bench_transformer
 

@@ -34,7 +34,7 @@ Rea easource vea 1k
 
 Xdivider vddclock 0 clk rest q qb ovem_divider
 Xsplitter vddclock 0 q ph1 ph2 ovem_splitter
-Xwatch vddclock 0 clk rgood nbias rest ovem_clockwatch
+Xwatch vddclock 0 clk rgood rest ovem_clockwatch
 Xmodulator vddmod 0 vea vref nbias ph1 ph2 rest outp outn ovem_modulator
 Xtransformer outp outn secp secn bench_transformer
 

@@ -2,7 +2,7 @@
 Xcore VDD VSS SENSE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VREF VEA VEA NBIAS RGOOD ovem_core
 Xdivider VDD VSS CLK REST Q QB ovem_divider
 Xsplitter VDD VSS Q PH1 PH2 ovem_splitter
-Xwatch VDD VSS CLK RGOOD NBIAS REST ovem_clockwatch
+Xwatch VDD VSS CLK RGOOD REST ovem_clockwatch
 Xmodulator VDD VSS VEA VREF NBIAS PH1 PH2 REST OUTP OUTN ovem_modulator
 
 * wire-load estimates

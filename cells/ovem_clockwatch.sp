@@ -1,45 +1,27 @@
-.subckt ovem_clockwatch VDD VSS CLK RGOOD NBIAS REST
+.subckt ovem_clockwatch VDD VSS CLK RGOOD REST
 
 * clock buffer
 XPb1 ckb CLK VDD VDD sg13_hv_pmos w=1u l=0.5u $ light load on the clock pin
 XNb1 ckb CLK VSS VSS sg13_hv_nmos w=0.6u l=0.6u
-XPb2 ck ckb VDD VDD sg13_hv_pmos w=2u l=0.5u $ drives ten transmission gates and a reset
+XPb2 ck ckb VDD VDD sg13_hv_pmos w=2u l=0.5u $ drives ten transmission gates
 XNb2 ck ckb VSS VSS sg13_hv_nmos w=1.2u l=0.6u
 
-* timing current
-* XNv runs at the nbias unit's density, so vx is the vgs of a PTAT current, which is nearly flat in
-* temperature, and the current is vx over rppd. The ramps trip at that same vgs, so the timeout is
-* four times XRt by the ramp capacitance and moves only with the rppd and cmim corners.
-XNm bp NBIAS VSS VSS sg13_hv_nmos w=2u l=4u $ half an nbias unit, 1.25 uA
-XPm bp bp VDD VDD sg13_hv_pmos w=2u l=8u $ long for output resistance
-XPg gx bp VDD VDD sg13_hv_pmos w=2u l=8u
-XNv gx vx VSS VSS sg13_hv_nmos w=2u l=4u $ density of the nbias unit
-XNs pr gx vx VSS sg13_hv_nmos w=4u l=1u
-XRt vx VSS VSS rppd w=0.5u l=78u b=7 $ 320 kOhm, 2.5 uA
-XPd pr pr VDD VDD sg13_hv_pmos w=4u l=8u
-XCg gx VSS cap_cmim w=8u l=8u $ 96 fF, damps the vx loop
-XCb VDD bp cap_cmim w=20u l=20u $ 0.6 pF, holds the mirror gates against the detectors' drain swing
-
-* ramps, reset while the clock is high and while it is low
-XPhi high pr VDD VDD sg13_hv_pmos w=1u l=8u $ a quarter of the timing current
-XPlo low pr VDD VDD sg13_hv_pmos w=1u l=8u
-XNhi high ck VSS VSS sg13_hv_nmos w=0.6u l=0.6u $ resets from the rail within 25 ns
-XNlo low ckb VSS VSS sg13_hv_nmos w=0.6u l=0.6u
-XChi high VSS cap_cmim w=14u l=14u $ 0.29 pF, about 0.44 us to the trip at tt
-XClo low VSS cap_cmim w=14u l=14u
-
-* trip detectors, at the density of XNv
-XNdh dh high VSS VSS sg13_hv_nmos w=1u l=4u
-XNdl dl low VSS VSS sg13_hv_nmos w=1u l=4u
-XPdh dh bp VDD VDD sg13_hv_pmos w=1u l=8u $ 0.63 uA
-XPdl dl bp VDD VDD sg13_hv_pmos w=1u l=8u
+* hold nodes, recharged by clock high and by clock low
+XPhi high ckb VDD VDD sg13_hv_pmos w=1u l=0.5u $ refills within a few ns
+XPlo low ck VDD VDD sg13_hv_pmos w=1u l=0.5u
+XChi high VSS cap_cmim w=17.8u l=17.8u $ 0.48 pF, about 0.4 us to the nand threshold
+XClo low VSS cap_cmim w=17.8u l=17.8u
+* the sinks have their gates on the rail, so the cell needs no bias pin. Their current stays within
+* 10% over the corners, because the higher threshold at -40 C offsets the mobility.
+XNhi high VDD VSS VSS sg13_hv_nmos w=0.3u l=40u $ about 2.3 uA
+XNlo low VDD VSS VSS sg13_hv_nmos w=0.3u l=40u
 
 * hold while idle or before rgood
-XPc1 waiting dh VDD VDD sg13_hv_pmos w=1u l=0.5u
-XPc2 waiting dl VDD VDD sg13_hv_pmos w=1u l=0.5u
+XPc1 waiting high VDD VDD sg13_hv_pmos w=1u l=0.5u
+XPc2 waiting low VDD VDD sg13_hv_pmos w=1u l=0.5u
 XPc3 waiting RGOOD VDD VDD sg13_hv_pmos w=1u l=0.5u
-XNc1 waiting dh cx1 VSS sg13_hv_nmos w=1.8u l=0.6u
-XNc2 cx1 dl cx2 VSS sg13_hv_nmos w=1.8u l=0.6u
+XNc1 waiting high cx1 VSS sg13_hv_nmos w=1.8u l=0.6u
+XNc2 cx1 low cx2 VSS sg13_hv_nmos w=1.8u l=0.6u
 XNc3 cx2 RGOOD VSS VSS sg13_hv_nmos w=1.8u l=0.6u
 XPc4 holdb waiting VDD VDD sg13_hv_pmos w=1u l=0.5u $ squares the slow edge
 XNc4 holdb waiting VSS VSS sg13_hv_nmos w=0.6u l=0.6u
@@ -113,10 +95,6 @@ Cwckb ckb VSS 5f
 Cwck ck VSS 5f
 Cwhigh high VSS 3f
 Cwlow low VSS 3f
-Cwdh dh VSS 2f
-Cwdl dl VSS 2f
-Cwvx vx VSS 3f
-Cwpr pr VSS 3f
 Cwwaiting waiting VSS 2f
 Cwholdb holdb VSS 3f
 Cwhold hold VSS 3f

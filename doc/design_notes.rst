@@ -87,30 +87,26 @@ Modulator run stopped while RGOOD rose
    through a 200 ns ramp while the clock ran, slower than the reference-good detector's output ever is. With
    a 2 ns edge at 0.4 us (or at 0.2 us) the same deck ran to the end; both decks now use it.
 
-Idle timeout moved with the corner
-   The clock watch's hold nodes were discharged by long NMOS with their gates on the rail. Their current rose
-   with the rail and fell with temperature, and in a trial deck of the clock watch alone, fed by the bandgap
-   schematic for NBIAS, the time from the last CLK edge to REST ran from 0.26 us at ff_cold to 0.67 us at
-   ss_hot, against 0.3 to 0.6 us. At 0.26 us the 175 ns phase of a 30/70% clock leaves little margin. A sink
-   mirrored from NBIAS alone would not do, because NBIAS carries a PTAT current. The ramps now start from VSS
-   and are charged with a quarter of VGS/R, where VGS is that of a device at the NBIAS unit's density (nearly
-   flat over temperature, because its PTAT current offsets the falling threshold) and R is 320 kOhm of rppd.
-   Each ramp trips a detector of the same density, so the timeout is about 4RC and follows only the rppd and
-   cmim corners. The same trial deck reads 0.356 us (ss_bcs) to 0.528 us (ff_wcs) at the eight corners, with
-   the clock stopped high and low, and tt reads 0.437 us, as clockstop does on the whole circuit at tt
-   (extracted core, plus 2%, both phases). With the clock running, the cell draws 7.3 uA at
-   tt against 5.8 uA before (6.7 to 8.8 uA over the corners, against 3.4 to 11.9 uA).
+Idle timeout moved with the corner (open)
+   The clock watch's hold nodes are discharged by long NMOS with their gates on the rail. Their current rises
+   with the rail and falls with temperature, and in a trial deck of the clock watch alone, fed by the bandgap
+   schematic for NBIAS, the time from the last CLK edge to REST runs from 0.26 us at ff_cold to 0.67 us at
+   ss_hot, against 0.3 to 0.6 us (0.40 to 0.42 us at tt, 0.44 to 0.45 at ss_cold, 0.41 to 0.42 at ff_hot,
+   clock stopped low and high). At 0.26 us the 175 ns phase of a 30/70% clock leaves little margin. A sink
+   mirrored from NBIAS alone would not do, because NBIAS carries a PTAT current.
 
-Clock-stop runs stopped at full scale (open)
-   With the new clock watch, clockstop at tt (``signoff sim signoff/ovem.toml clockstop --corner tt``,
-   extracted core) ran both phases at plus 2% but stopped both full-scale runs with 'timestep too small' on
-   the 192-unit npn13G2 of the bandgap, at 3.632 and 3.757 us, each 0.432 us after a stop's last edge, while
-   the detector's drain fell and just before REST rose. Trap stopped at the same point. In the deck cut to 4 us
-   the point was passed with 13.9 um ramp capacitors, with an ideal bias diode of its own feeding the clock
-   watch in place of NBIAS, and once with a 96 fF cmim from the cell's mirror gate line to VDD, but not with
-   0.6 pF there nor with NBIAS filtered through 320 kOhm and 0.2 pF. The old clock watch asserted REST at
-   0.417 us and passed. No change has been found that clears it; the merged 192-unit instance is the one on
-   which trap stopped before (below).
+   The cell tried in its place charges two ramps from VSS with a quarter of VGS/R, where VGS is that of a device
+   at the NBIAS unit's density (nearly flat over temperature, because its PTAT current offsets the falling
+   threshold) and R is 320 kOhm of rppd, and trips each ramp with a detector at the same density, so the
+   timeout is about 4RC. In the same trial deck it read 0.356 us (ss_bcs) to 0.528 us (ff_wcs) at the eight
+   corners and drew 7.3 uA at tt against 5.8 uA. On the whole circuit it stopped clockstop at tt with 'timestep
+   too small', reported on the bandgap's 192-unit npn13G2, each time at a detector edge (a trip or a ramp's
+   reset), while VBG and NBIAS stayed flat to 10 uV. The attempts, each a clockstop run at tt on the extracted
+   core: as first drawn (both full-scale runs stopped), with 96 fF on the timing loop's gate node (both phase-0 runs
+   stopped), with two inverters buffering each detector (all four stopped, the first at the first clock edge),
+   without the timing loop's 96 fF (three of four stopped), and with vntol at 10 uV (all four stopped). Decks
+   cut to 4 us passed with several of these changes and with an ideal resistor for the rppd, so no single node
+   was found to cause it. The cell is left as it was and the timeout at the crossings stays in signoff/pending.
 
 Whole circuit
 -------------

@@ -294,7 +294,7 @@ Rea easource vea 1k
 
 Xdivider vdd 0 clk rest q qb ovem_divider
 Xsplitter vdd 0 q ph1 ph2 ovem_splitter
-Xwatch vdd 0 clk rgood nbias rest ovem_clockwatch
+Xwatch vdd 0 clk rgood rest ovem_clockwatch
 Xmodulator vdd 0 vea vref nbias ph1 ph2 rest outp outn ovem_modulator
 Xtransformer outp outn secp secn bench_transformer
 
