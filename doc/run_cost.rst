@@ -327,6 +327,242 @@ make run
 46.5 s of CPU, drawing and extracting the core included. The setpoint bench printed a peak of 0.68298 V and a
 duty cycle of 49.962% at tt, code 16 (33.4 s of CPU for 3.75 simulated us).
 
+Start-up runs at -40 C
+----------------------
+
+startcarrier and latestart start from an unpowered rail, and at ss_cold they cost two to three times their tt
+runs. The time step is not the cause. Cut to their first 12 us, latestart's deck takes the same number of
+points and iterations at both corners, and every extra second goes to the sparse LU factorisation and to the
+matrix load (``rusage everything`` after the tran, one ngspice process each, run one after another):
+
+.. list-table::
+   :header-rows: 1
+
+   * - latestart, first 12 us
+     - Accepted points
+     - Rejected points
+     - Iterations
+     - Load, s
+     - Factor, s
+     - CPU, s
+   * - tt
+     - 2,430
+     - 16
+     - 6,962
+     - 11.0
+     - 1.85
+     - 14.9
+   * - ss_cold
+     - 2,433
+     - 21
+     - 6,993
+     - 17.5
+     - 30.5
+     - 53.7
+   * - ss_cold at 27 C
+     - 2,430
+     - 18
+     - 6,937
+     - 10.4
+     - 1.75
+     - 14.0
+   * - tt at -40 C
+     - 2,434
+     - 23
+     - 7,161
+     - 16.0
+     - 28.0
+     - 48.5
+   * - ss_cold, KLU
+     - 2,433
+     - 21
+     - 10,127
+     - 17.8
+     - 1.84
+     - 22.5
+   * - ss_cold, pivtol 1e-20
+     - 2,433
+     - 21
+     - 6,993
+     - 10.4
+     - 1.76
+     - 14.1
+
+The temperature alone does it. At the first operating point every source is at 0 V, so every MOS is off
+without bias, and at -40 C the channel and junction conductances of some nodes fall below ngspice's default
+absolute pivot threshold (pivtol 1e-13 S). Sparse 1.3 refuses those diagonal entries, orders the matrix around
+off-diagonal pivots, and keeps that ordering for the whole run, because once the capacitors are in the matrix
+no pivot falls below the thresholds again. Cut to 0.5 us, the ss_cold run factors its 315 iterations in 1.47 s,
+against 0.086 s with pivtol at 1e-20 and 0.116 s with 1 TOhm from every node to ground (``rshunt``). The
+same 1 TOhm on the nodes of one block at a time gave 0.42 s for ovem_core, 0.67 s for the clock watch, 0.75 s
+for the divider and 1.19 s for the modulator, and nothing for the splitter or the clamp, so the small pivots
+are spread over the logic and bias nodes of several blocks and no cell is at fault. The load time grows with
+the fill-in, since every element is cleared before each load.
+
+The cut is pivtol at 1e-20 on the whole-circuit decks' .option line, beside the integration method, in
+``circuit_text`` and ``whole_deck`` of ``benches/ovembench/circuit.py``. Relative pivoting (pivrel 1e-3) is
+unchanged, and pivrel at 1e-5 alone left the factor time where it was. pivtol at 1e-15 and 1e-17 left part of
+the fill (21 to 22 s of CPU). KLU also removes the fill-in, but took 45% more iterations for the same points.
+A second run of the pivtol case took 17.3 s, which is the spread of this machine's speed.
+
+Both benches, each run by ``signoff sim signoff/ovem.toml BENCH --corner ss_cold,tt -j 1 --out build/...`` on
+this branch with and without the option, one ngspice at a time, with other simulations beside them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold before
+     - ss_cold after
+     - tt before
+     - tt after
+   * - latestart, carrier before the clock, V
+     - 3.485456e-05
+     - 3.485456e-05
+     - 3.758736e-05
+     - 3.758736e-05
+   * - latestart, running carrier, V
+     - 0.5866556
+     - 0.5866556
+     - 0.6812794
+     - 0.6812795
+   * - latestart CPU, s
+     - 289.4
+     - 99.3
+     - 94.5
+     - 89.6
+   * - startcarrier, RGOOD rise, us, no pin capacitance
+     - 20.29
+     - 20.29
+     - 16.06
+     - 16.07
+   * - startcarrier, REST release, us, no pin capacitance
+     - 20.63
+     - 20.63
+     - 16.38
+     - 16.38
+   * - startcarrier, RGOOD over VDD before its rise, no pin capacitance
+     - 0.09673
+     - 0.09712
+     - 0.09755
+     - 0.09906
+   * - startcarrier, carrier before the release, V, no pin capacitance
+     - 0.0001742
+     - 0.0001742
+     - 0.000221
+     - 0.0002216
+   * - startcarrier, lowest output at rest, V, no pin capacitance
+     - 0.0001791
+     - 0.0001791
+     - 0.0003328
+     - 0.0003328
+   * - startcarrier, VREFI overshoot, %, no pin capacitance
+     - 0.4819
+     - 0.4813
+     - 0.4564
+     - 0.4562
+   * - startcarrier, settled carrier, V, no pin capacitance
+     - 0.5821
+     - 0.5821
+     - 0.6828
+     - 0.6828
+   * - startcarrier, settled at, us, no pin capacitance
+     - 20.63
+     - 20.63
+     - 16.38
+     - 16.38
+   * - startcarrier, largest gate voltage, V, no pin capacitance
+     - 3.605
+     - 3.605
+     - 3.609
+     - 3.609
+   * - startcarrier, largest drain-source voltage, V, no pin capacitance
+     - 3.75
+     - 3.75
+     - 3.717
+     - 3.716
+   * - startcarrier CPU, s, no pin capacitance
+     - 588
+     - 208.1
+     - 218.8
+     - 208.1
+   * - startcarrier, RGOOD rise, us, 50 pF on the pin
+     - 21.92
+     - 21.92
+     - 17.16
+     - 17.16
+   * - startcarrier, REST release, us, 50 pF on the pin
+     - 22.38
+     - 22.38
+     - 17.63
+     - 17.63
+   * - startcarrier, RGOOD over VDD before its rise, 50 pF on the pin
+     - 0.09993
+     - 0.09998
+     - 0.09756
+     - 0.09425
+   * - startcarrier, carrier before the release, V, 50 pF on the pin
+     - 0.0001701
+     - 0.0001639
+     - 0.0002238
+     - 0.0002238
+   * - startcarrier, lowest output at rest, V, 50 pF on the pin
+     - 0.0001557
+     - 0.0001557
+     - 0.0003099
+     - 0.0003099
+   * - startcarrier, VREFI overshoot, %, 50 pF on the pin
+     - 0.4034
+     - 0.403
+     - 0.4031
+     - 0.3995
+   * - startcarrier, settled carrier, V, 50 pF on the pin
+     - 0.5818
+     - 0.5818
+     - 0.6828
+     - 0.6828
+   * - startcarrier, settled at, us, 50 pF on the pin
+     - 22.38
+     - 22.38
+     - 17.63
+     - 17.63
+   * - startcarrier, largest gate voltage, V, 50 pF on the pin
+     - 3.604
+     - 3.604
+     - 3.609
+     - 3.61
+   * - startcarrier, largest drain-source voltage, V, 50 pF on the pin
+     - 3.75
+     - 3.75
+     - 3.717
+     - 3.717
+   * - startcarrier CPU, s, 50 pF on the pin
+     - 558.4
+     - 190.3
+     - 205.4
+     - 208.9
+
+With pivtol at 1e-20 latestart's figures agree to seven digits, and startcarrier's times, settled carrier
+and carrier at rest agree to the printed digits or within 1e-4 of their limits, and the stress figures, printed
+to four digits and over their limits in ``signoff/pending``, move by at most one in the last digit. Two figures
+move by more, at
+both corners, so the pivot floor changes the roundoff at tt as well: RGOOD's highest fraction of VDD before its
+rise by up to 0.0033 (0.09756 to 0.09425 at tt with 50 pF, against a limit of 0.2) and the VREFI overshoot by up
+to 0.0036 points (limit 1%). Each is the extreme of a fast event read on the accepted points, so it follows
+the points, and a move of 1.7% and 0.4% of the limit is most likely their noise, but no run here measures that
+noise. The cut is therefore not taken, and stands as a proposal until a trial shows how far those two figures
+move under another change that only alters roundoff. The bench CPU at ss_cold fell from 289 s to 99 s
+(latestart) and from 588 and 558 s to 208 and 190 s (startcarrier), within 10% of the tt runs, which did not
+change beyond the machine's spread. Scaled to the last clean make test, that would save about 950 s of its
+12,452 s of bench CPU, all of it at ss_cold; this is an estimate, not a measurement.
+
+The carrier bench's first deck at ss_cold, which starts from a powered rail, cut to 1.5 us with and without the
+option, took the same 1,070 points with VPRI within 0.8 uV, and 22.6 s against 16.3 s of CPU, one run each.
+Whether that is the machine's spread or a worse ordering is not known, so the proposal should set the floor only
+on the decks that start from an unpowered rail (startcarrier, latestart and highrail), until the carrier,
+regulation and clockstop benches have been compared whole.
+
+
 Clean make test
 ---------------
 
@@ -371,7 +607,7 @@ at tt, clockstop 430 to 474 s elapsed to about 150 s), and the highrail and modu
 KLU (3% less), reltol 2e-4 (5% less), a 20 ns step limit (5% fewer points, no less CPU), trap on clockstop with
 the bandgap pair's units separate (stopped at the same restart), and gear for startcarrier at ss_cold (663 s of
 CPU against trap's 515 s). What is left: startcarrier at ss_cold costs 2.5 times its tt run per simulated microsecond
-with fewer time points, so each point takes more iterations there; clockstop's 12 runs are 2,016 to 2,321 s; and a
+with fewer time points, and cut to 12 us with the same iterations (the pivot floor above); clockstop's 12 runs are 2,016 to 2,321 s; and a
 whole-circuit point costs about 11 ms of CPU, 71% of it in device evaluation by DR42's profile. The CPU, wall
 and per-microsecond figures stay in ``signoff/pending``.
 
