@@ -389,17 +389,17 @@ matrix load (``rusage everything`` after the tran, one ngspice process each, run
      - 14.1
 
 The temperature alone does it. At the first operating point every source is at 0 V, so every MOS is off
-without bias, and at -40 C the channel and junction conductances of some nodes fall below ngspice's default
+without bias, and at -40 C the channel and junction conductances at some nodes evidently fall below ngspice's default
 absolute pivot threshold (pivtol 1e-13 S). Sparse 1.3 refuses those diagonal entries, orders the matrix around
-off-diagonal pivots, and keeps that ordering for the whole run, because once the capacitors are in the matrix
-no pivot falls below the thresholds again. Cut to 0.5 us, the ss_cold run factors its 315 iterations in 1.47 s,
+off-diagonal pivots, and keeps that ordering for the whole run, most likely because once the capacitors are in the
+matrix no pivot falls below the thresholds again. Cut to 0.5 us, the ss_cold run factors its 315 iterations in 1.47 s,
 against 0.086 s with pivtol at 1e-20 and 0.116 s with 1 TOhm from every node to ground (``rshunt``). The
 same 1 TOhm on the nodes of one block at a time gave 0.42 s for ovem_core, 0.67 s for the clock watch, 0.75 s
 for the divider and 1.19 s for the modulator, and nothing for the splitter or the clamp, so the small pivots
-are spread over the logic and bias nodes of several blocks and no cell is at fault. The load time grows with
-the fill-in, since every element is cleared before each load.
+are spread over the logic and bias nodes of several blocks and no cell is at fault. The load time most likely
+grows with the fill-in, since every element is cleared before each load.
 
-The cut is pivtol at 1e-20 on the whole-circuit decks' .option line, beside the integration method, in
+The proposed cut is pivtol at 1e-20 on the whole-circuit decks' .option line, beside the integration method, in
 ``circuit_text`` and ``whole_deck`` of ``benches/ovembench/circuit.py``. Relative pivoting (pivrel 1e-3) is
 unchanged, and pivrel at 1e-5 alone left the factor time where it was. pivtol at 1e-15 and 1e-17 left part of
 the fill (21 to 22 s of CPU). KLU also removes the fill-in, but took 45% more iterations for the same points.
