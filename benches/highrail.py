@@ -29,7 +29,7 @@ def main():
     saves = " ".join(f"v({net})" for net in stress.saved_nets(found))
     control = "\n".join(stress.control_lines(found))
     text = circuit.circuit_text(header, netlist, [(0.0, 0.0), (RAMP, RAIL), (STOP, RAIL)], 16,
-                                clock_delay=0.0) + f"""
+                                clock_delay=0.0, unpowered=True) + f"""
 .control
 save v(outp) v(outn) v(rail) v(xdut.rest) v(xdut.xmodulator.vamp) {saves}
 tran 2n {STOP:.4e} 0 5n

@@ -3,8 +3,9 @@ ovem with the rail ramped in 10 us and the clock starting 20 us after the ramp
 .include $ROOT/cells/ovem.sp
 .include $ROOT/benches/transformer.sp
 
-* clock edges stop the default tolerance with 'timestep too small', so this run tightens reltol
-.option reltol=1e-4
+* clock edges stop the default tolerance with 'timestep too small', so this run tightens reltol. From an
+* unpowered rail at -40 C the default pivtol orders the matrix around off-diagonal pivots for the whole run.
+.option reltol=1e-4 pivtol=1e-20
 
 Vsupply supply 0 pwl(0 0 10u {vdd})
 Rsupply supply vdd 0.5

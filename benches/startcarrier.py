@@ -62,7 +62,7 @@ def main():
     saves = " ".join(f"v({net})" for net in stress.saved_nets(found))
     control = "\n".join(stress.control_lines(found))
     text = circuit.circuit_text(header, netlist, [(0.0, 0.0), (RAMP, circuit.SET_POINT)], 16,
-                                pin_cap=pin_cap, clock_delay=0.0) + f"""
+                                pin_cap=pin_cap, clock_delay=0.0, unpowered=True) + f"""
 .control
 save {probes} {saves}
 tran 2n {STOP:.4e} 0 5n

@@ -225,7 +225,7 @@ Start-up, rest and clock watch
 ------------------------------
 
 The review of the drawn core (DR27, DR31 to DR33, DR44) and the second reading of the plan (DR45, DR48) found
-faults in the start-up, the rest paths and the clock watch. Figures quoted here come from the extracted core
+faults in the start-up, the operating points, the rest paths and the clock watch. Figures quoted here come from the extracted core
 with the other cells as schematics.
 
 .. list-table::
@@ -254,6 +254,30 @@ with the other cells as schematics.
        no figure but rgood_rises is printed unless RGOOD rose exactly once.
      - startcarrier; measurement tests in ``tests/test_measure.py`` (opening half-period, falling edges, the
        last sample below a level, the extreme over flagged samples)
+   * - DR32
+     - ngspice turns a failed operating point into a transient one and says so only in its log: drift_trimmed at
+       tt and railsweep at ss_cold fell back in the last clean make test, a 10 us fallback forced at code 16
+       left VREF 0.17% short at ss_cold (trim_curve's range read 0.2% short there) and the timer at 1.97 V with
+       RGOOD low at tt, which is what 2 of 30 spread samples of an earlier drawing showed.
+     - high
+     - Every deck that rests on an operating point turns the fallback off (``optran 1 1 1 0 1u 0``) and sets
+       strict_errorhandling, so a failed operating point stops the run before any figure. railsweep's first
+       point converges at ss_cold with more newton iterations; trim_curve and drift_trimmed skip the direct
+       newton step, and drift_trimmed sweeps its code from 16. The model bench's block runs refuse a log that
+       shows the fallback.
+     - every operating-point deck at tt, ss_cold and ff_hot, with the figures of the last clean run; the log
+       check in ``tests/test_model.py`` on a log with the fallback and one without; mismatch, 30 samples, none
+       falling back and every RGOOD high
+   * - DR33, DR48
+     - The clock watch's sinks, long NMOS with their gates on the rail, give an idle timeout of 0.26 us at
+       ff_cold and 0.67 us at ss_hot (trial deck of the cell alone); a sink mirrored from NBIAS would spread with
+       its PTAT current.
+     - medium
+     - Open. A cell that times with VGS/R from the NBIAS unit's density, about 4RC, held 0.356 to 0.528 us at
+       the eight corners, but stopped the whole-circuit clockstop runs on their time step in five attempts
+       (``doc/design_notes.rst``), so the rail-gated sinks stay and the crossings are in ``signoff/pending``.
+     - clockstop at every corner (idle_timeout_max and idle_timeout_min, 0.404 to 0.418 us at tt); clockstop and
+       clockduty in ``make crossings``, not run yet
    * - DR44
      - Both 1.5 kOhm rest paths returned to VSS, so at each entry into rest the returning end of the winding
        fell to -0.52 V for about 0.3 us (clockstop, tt, plus 2%), held by the legs' drain junctions.

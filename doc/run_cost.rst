@@ -399,11 +399,12 @@ for the divider and 1.19 s for the modulator, and nothing for the splitter or th
 are spread over the logic and bias nodes of several blocks and no cell is at fault. The load time most likely
 grows with the fill-in, since every element is cleared before each load.
 
-The proposed cut is pivtol at 1e-20 on the whole-circuit decks' .option line, beside the integration method, in
-``circuit_text`` and ``whole_deck`` of ``benches/ovembench/circuit.py``. Relative pivoting (pivrel 1e-3) is
-unchanged, and pivrel at 1e-5 alone left the factor time where it was. pivtol at 1e-15 and 1e-17 left part of
-the fill (21 to 22 s of CPU). KLU also removes the fill-in, but took 45% more iterations for the same points.
-A second run of the pivtol case took 17.3 s, which is the spread of this machine's speed.
+The cut taken is pivtol at 1e-20 on the .option line of the decks that start from an unpowered rail
+(startcarrier and highrail through ``circuit_text`` of ``benches/ovembench/circuit.py``, and latestart's own
+line). Relative pivoting (pivrel 1e-3) is unchanged, and pivrel at 1e-5 alone left the factor time where it
+was. pivtol at 1e-15 and 1e-17 left part of the fill (21 to 22 s of CPU). KLU also removes the fill-in, but
+took 45% more iterations for the same points. A second run of the pivtol case took 17.3 s, which is the spread
+of this machine's speed.
 
 Both benches, each run by ``signoff sim signoff/ovem.toml BENCH --corner ss_cold,tt -j 1 --out build/...`` on
 this branch with and without the option, one ngspice at a time, with other simulations beside them:
@@ -545,22 +546,19 @@ this branch with and without the option, one ngspice at a time, with other simul
 With pivtol at 1e-20 latestart's figures agree to seven digits, and startcarrier's times, settled carrier
 and carrier at rest agree to the printed digits or within 1e-4 of their limits, and the stress figures, printed
 to four digits and over their limits in ``signoff/pending``, move by at most one in the last digit. Two figures
-move by more, at
-both corners, so the pivot floor changes the roundoff at tt as well: RGOOD's highest fraction of VDD before its
-rise by up to 0.0033 (0.09756 to 0.09425 at tt with 50 pF, against a limit of 0.2) and the VREFI overshoot by up
-to 0.0036 points (limit 1%). Each is the extreme of a fast event read on the accepted points, so it follows
-the points, and a move of 1.7% and 0.4% of the limit is most likely their noise, but no run here measures that
-noise. The cut is therefore not taken, and stands as a proposal until a trial shows how far those two figures
-move under another change that only alters roundoff. The bench CPU at ss_cold fell from 289 s to 99 s
+move by more, at both corners, so the pivot floor changes the roundoff at tt as well: RGOOD's highest fraction
+of VDD before its rise by up to 0.0033 (0.09756 to 0.09425 at tt with 50 pF, against a limit of 0.2) and the
+VREFI overshoot by up to 0.0036 points (limit 1%). Each is the extreme of a fast event read on the accepted
+points, so it follows the points; the moves are 1.7% and 0.4% of the limits, and no run here has measured
+that noise under another change that only alters roundoff. The bench CPU at ss_cold fell from 289 s to 99 s
 (latestart) and from 588 and 558 s to 208 and 190 s (startcarrier), within 10% of the tt runs, which did not
-change beyond the machine's spread. Scaled to the last clean make test, that would save about 950 s of its
+change beyond the machine's spread. Scaled to the last clean make test, that saves about 950 s of its
 12,452 s of bench CPU, all of it at ss_cold; this is an estimate, not a measurement.
 
 The carrier bench's first deck at ss_cold, which starts from a powered rail, cut to 1.5 us with and without the
 option, took the same 1,070 points with VPRI within 0.8 uV, and 22.6 s against 16.3 s of CPU, one run each.
-Whether that is the machine's spread or a worse ordering is not known, so the proposal should set the floor only
-on the decks that start from an unpowered rail (startcarrier, latestart and highrail), until the carrier,
-regulation and clockstop benches have been compared whole.
+Whether that is the machine's spread or a worse ordering is not known, so the carrier, regulation, clockstop
+and the other decks that start from a powered rail keep the default floor.
 
 
 Clean make test

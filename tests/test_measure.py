@@ -206,6 +206,18 @@ def test_deck_sets_temperature(tmp_path):
         circuit.deck(header, tmp_path / "cells.spice", [3.234, 3.3], 16, temperature=27)
 
 
+def test_only_unpowered_runs_lower_the_pivot_floor(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib models mos_ss\n.temp -40\n.param vdd=3.0\n")
+    (tmp_path / "cells.spice").write_text(UNITS.read_text())
+    ramp = [(0.0, 0.0), (1e-6, 3.6)]
+    lines = circuit.circuit_text(header, tmp_path / "cells.spice", ramp, 16, unpowered=True).splitlines()
+    assert ".option reltol=1e-4 method=trap pivtol=1e-20" in lines
+    lines = circuit.circuit_text(header, tmp_path / "cells.spice", ramp, 16).splitlines()
+    assert ".option reltol=1e-4 method=trap" in lines
+    assert not any("pivtol" in line for line in lines if line.startswith(".option"))
+
+
 def test_rails_around_a_centre():
     assert circuit.rails(3.3, [-2, 0, 1]) == pytest.approx([3.234, 3.3, 3.333])
 

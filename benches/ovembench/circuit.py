@@ -31,6 +31,10 @@ CORE_INCLUDE = ".include $ROOT/cells/ovem_core.sp"
 # small' where gear ran, so a run that stops so is run again with gear and counted in the cost lines.
 METHOD = "trap"
 FALLBACK = "gear"
+# A run that starts from an unpowered rail at -40 C meets diagonal entries below ngspice's default pivtol of
+# 1e-13 in its first operating point. Sparse then orders the matrix around off-diagonal pivots and keeps that
+# ordering, with about 16 times the factor time, for the whole run (doc/run_cost.rst), so those runs lower it.
+PIVOT = "pivtol=1e-20"
 TIMESTEP = re.compile(r"timestep too small", re.I)
 NPN = re.compile(r"^(X\S+)\s+(.*\snpn13g2\s.*)$", re.I)
 MISMATCH = re.compile(r"mismatch|\bagauss\b|\bgauss\b", re.I)
@@ -122,8 +126,10 @@ def transient_netlist(header_text, netlist):
     return output
 
 
-def circuit_text(header, netlist, programme, code, temperature=None, pin_cap=50e-12, clock_delay=0.3e-6):
-    """ovem on the bench transformer with its rail source, clock, trim pins and pin load; no analysis."""
+def circuit_text(header, netlist, programme, code, temperature=None, pin_cap=50e-12, clock_delay=0.3e-6,
+                 unpowered=False):
+    """ovem on the bench transformer with its rail source, clock, trim pins and pin load; no analysis. unpowered
+    marks a programme that starts from 0 V, which gets the lower pivot floor."""
     header_text = Path(header).read_text()
     if temperature is not None:
         header_text, count = re.subn(r"(?im)^\.temp\s+\S+", f".temp {temperature}", header_text)
@@ -141,7 +147,7 @@ def circuit_text(header, netlist, programme, code, temperature=None, pin_cap=50e
 .include {ROOT}/benches/transformer.sp
 
 * clock edges stop the default tolerance with 'timestep too small', so this run tightens reltol
-.option reltol=1e-4 method={METHOD}
+.option reltol=1e-4 method={METHOD}{" " + PIVOT if unpowered else ""}
 
 * rail through its source resistance, sense joined at the load
 Vrail source 0 pwl({rail})
