@@ -129,16 +129,22 @@ from those runs (it needs matplotlib, which nothing else uses).
 
 ## Start-up and rest
 
-REST holds both high sides off and both low sides on, with the primary drained through about 1.5 kOhm on each
-side, and clears the divide-by-two. The clock watch asserts REST while RGOOD is low and after about 0.44 us
-without a CLK edge, and releases it on a falling CLK edge after five edges. The timeout is about four times a
-320 kOhm rppd by the 0.29 pF ramp capacitance, so it follows only the rppd and cmim corners. RGOOD, from
-ovem_refgood, rises once VREFI has stayed within about 25 mV of VBG for about 7 us, the rail is above about 2.84 V
-against VBG and the loop has headroom; it has hysteresis and rises once per start (startcarrier, rgood_once). The primary sees no
-carrier until then (start_at_rest) and the carrier settles within 0.05 V by 15.9 to 17.0 us of a 10 us ramp at
-tt (start_settled). On a high rail the clamp in the modulator senses VAMP against VREF and pulls VEA down, holding
-the carrier at 1.30 V at tt (highrail). At the set point the primary overshoots the plateau at each edge and
-VAMP swings with the load; the carrier bench prints both (edge_overshoot, vamp_swing).
+REST turns all four switches of the legs off, drains the primary through about 1.5 kOhm on each side to VAMP,
+and clears the divide-by-two. The magnetizing current stored before a stop leaves one end of the winding and
+returns into the other, so VAMP carries none of it and both ends stay near VAMP, above ground (rest_low,
+start_rest_low). The clock watch asserts REST while RGOOD is low and after about 0.41 us without a CLK edge
+(idle_timeout_max, idle_timeout_min), and releases it on a falling CLK edge after five edges. Its sinks have
+their gates on the rail, so the timeout runs from 0.26 us at ff_cold to 0.67 us at ss_hot in a trial deck of the
+cell alone, outside the 0.3 to 0.6 us of the plan (signoff/pending). RGOOD, from ovem_refgood, rises once VREFI
+has stayed within about 25 mV of VBG for about 7 us, the rail is above about 2.84 V against VBG and the loop has
+headroom. It has hysteresis and rises once per start (startcarrier, rgood_once), and its output stage, whose
+pull-up draws on the bias, holds it under 10% of the rail before that from a rail of 0.5 V up (rgood_low_start,
+and rgood_low_ramp on a 1 ms ramp). The primary sees no carrier until REST is released (start_at_rest), and the
+carrier settles within 0.05 V, its opening half-period included (start_settled). On a high rail the clamp in the
+modulator senses VAMP against VREF and pulls VEA down; with the rail and SENSE ramped to 3.6 V it holds the first
+carrier between 1.2 and 1.55 V (highrail), so a carrier that never starts fails. At the set point the primary
+overshoots the plateau at each edge and VAMP swings with the load; the carrier bench prints both
+(edge_overshoot, vamp_swing).
 
 ## Layout
 
