@@ -25,9 +25,10 @@ Rprimary outp outn 2.7k
 
 .control
 * a failed operating point stops the run: ngspice exits on the error instead of falling back on a
-* transient operating point, which it reports only as a note
+* transient operating point, which it reports only as a note. The direct newton step is skipped, because
+* from it gmin and source stepping both failed on the extracted core (psrr at tt, linesens at ff_hot).
 set strict_errorhandling
-optran 1 1 1 0 1u 0
+optran 0 1 1 0 1u 0
 option numdgt=12
 dc vstep 0 1 1
 let sensitivity = 1000*abs((v(vref)[1] - v(vref)[0])/(v(vdd)[1] - v(vdd)[0]))

@@ -27,9 +27,10 @@ Rprimary outp outn 2.7k
 .param probe_v=1 probe_i=0
 .control
 * a failed operating point stops the run: ngspice exits on the error instead of falling back on a
-* transient operating point, which it reports only as a note
+* transient operating point, which it reports only as a note. The direct newton step is skipped, because
+* from it gmin and source stepping both failed on the extracted core (psrr at tt, linesens at ff_hot).
 set strict_errorhandling
-optran 1 1 1 0 1u 0
+optran 0 1 1 0 1u 0
 ac dec 20 1 1g
 let v_voltage = v(eao)
 let i_voltage = i(vprobe)

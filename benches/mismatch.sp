@@ -28,9 +28,10 @@ ROUTN outn 0 1meg
 * 10 us transient fallback leaves it; the fallback is off below.
 .control
 * a failed operating point stops the run: ngspice exits on the error instead of falling back on a
-* transient operating point, which it reports only as a note
+* transient operating point, which it reports only as a note. The direct newton step is skipped, because
+* from it gmin and source stepping both failed on the extracted core (psrr at tt, linesens at ff_hot).
 set strict_errorhandling
-optran 1 1 1 0 1u 0
+optran 0 1 1 0 1u 0
 op
 let vref = v(vref)
 echo vref_v = $&vref

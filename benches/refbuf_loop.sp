@@ -33,9 +33,10 @@ CSTIM stim xcore.vbg 1k
 
 .control
 * a failed operating point stops the run: ngspice exits on the error instead of falling back on a
-* transient operating point, which it reports only as a note
+* transient operating point, which it reports only as a note. The direct newton step is skipped, because
+* from it gmin and source stepping both failed on the extracted core (psrr at tt, linesens at ff_hot).
 set strict_errorhandling
-optran 1 1 1 0 1u 0
+optran 0 1 1 0 1u 0
 ac dec 40 1 100meg
 let loop = v(xcore.vrefi)/(v(xcore.vbg) - v(xcore.vrefi))
 let phase = 180/pi*cph(loop)

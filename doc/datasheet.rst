@@ -10,8 +10,8 @@ the primary-side controller reads as a demand for more power. Above 2% over the 
 1.3 V.
 
 The carrier is made from a 4 MHz clock by a divide-by-two. The legs are held at rest at start-up until the
-reference is good (RGOOD) and whenever the clock stops, and the primary is then drained through about 1.5 kOhm
-on each side.
+reference is good (RGOOD) and whenever the clock stops, and the primary is then drained to VAMP through about
+1.5 kOhm on each side.
 
 Block diagram
 -------------
@@ -26,7 +26,7 @@ Block diagram
       TRIM0..TRIM4)         |    +-- 20k --> VREF pin         +---- Rf ----+          +- clamp <+ (VAMP against VREF)             |
                             +--> reference good --> RGOOD                                                                         |
     CLK 4 MHz --> divide-by-two (cleared by REST) --> phase splitter --> PH1, PH2 ------------------------------------------------+
-    CLK, RGOOD --> clock watch --> REST (legs off, primary drained through 1.5 kOhm a side) --------------------------------------+
+    CLK, RGOOD --> clock watch --> REST (legs off, primary drained to VAMP through 1.5 kOhm a side) ------------------------------+
 
 The bandgap, its buffer, the reference-good detector, the error amplifier and the rppd network form ovem_core,
 which is drawn and extracted. The divider, phase splitter, clock watch, modulator and clamp are schematics. Every
@@ -310,7 +310,7 @@ Layout means the drawn core itself. The loop model's figures are in their own se
      - 72 uV
      - extraction
      - make test, noise
-   * - Primary before RGOOD, 10 us ramp, pin open and 50 pF
+   * - Primary before REST's release, 10 us ramp, pin open and 50 pF
      - 0.2 V
      - 17 uV
      - 16 uV
@@ -322,6 +322,20 @@ Layout means the drawn core itself. The loop model's figures are in their own se
      - 1
      - 1
      - 2 (unmet)
+     - extraction and schematic
+     - make test, startcarrier
+   * - RGOOD over VDD before its rise, from a 0.5 V rail, pin open and 50 pF
+     - 0.2
+     -
+     -
+     -
+     - extraction and schematic
+     - make test, startcarrier
+   * - Lowest of OUTP and OUTN while REST is asserted, start-up
+     - at least -0.4 V
+     -
+     -
+     -
      - extraction and schematic
      - make test, startcarrier
    * - VREFI over its final value during start-up, pin open and 50 pF
@@ -338,7 +352,7 @@ Layout means the drawn core itself. The loop model's figures are in their own se
      - 0 V
      - extraction and schematic
      - make test, startcarrier
-   * - Carrier within 0.05 V of its settled value
+   * - Carrier within 0.05 V of its settled value, opening half-period included
      - 24 us
      - 17.0 us
      - 21.7 us
@@ -359,8 +373,8 @@ Layout means the drawn core itself. The loop model's figures are in their own se
      - 3.632 V
      - extraction and schematic
      - make test, startcarrier
-   * - Carrier peak, rail and SENSE at 3.6 V
-     - 1.55 V
+   * - Carrier peak, rail and SENSE ramped to 3.6 V
+     - 1.2 to 1.55 V
      - 1.296 V
      - 1.250 V
      - 1.364 V
@@ -401,11 +415,32 @@ Layout means the drawn core itself. The loop model's figures are in their own se
      - 2.83 V
      - extraction
      - make test, railsweep
+   * - RGOOD over VDD before its rise, 1 ms ramp
+     - 0.2
+     -
+     -
+     -
+     - extraction and schematic
+     - make test, railsweep
    * - OUTP, OUTN and VAMP over VDD, clock stopped 1.1 to 10 us, both phases, plus 2% and full scale
      - 1.0
      - 0.501
      - 0.562
      - 0.470
+     - extraction and schematic
+     - make test, clockstop
+   * - Idle timeout, last CLK edge to REST, clock stopped high and low
+     - 0.3 to 0.6 us
+     -
+     -
+     -
+     - extraction and schematic
+     - make test, clockstop
+   * - Lowest of OUTP and OUTN while REST is asserted, clock stopped
+     - at least -0.4 V
+     -
+     -
+     -
      - extraction and schematic
      - make test, clockstop
    * - Carrier while the rail ramps and CLK starts 20 us late
@@ -596,19 +631,25 @@ Start-up
    REST holds the legs at rest until RGOOD is high. RGOOD rises once VREFI has stayed within about 25 mV of VBG
    for several microseconds (its timer runs 4.5 us at ff_hot, 6.8 us at tt and 10.4 us at ss_cold in core
    start-up trials on the extracted core, see doc/design_notes.rst), the rail is above about 2.84 V and the loop
-   has headroom. It has hysteresis and rises once per
-   start, except that at ff_hot it follows the rail to 75% of it near 0.5 V early in the ramp (unmet, see above). REST is then released on a falling CLK edge after five edges, so that the first half-period starts with
-   the flux centred. The divide-by-two is cleared while REST is asserted. On a 10 us ramp at tt the carrier is
-   within 0.05 V of its settled value 17.0 us after the ramp starts (50 pF on the pin). When the clock starts late, the legs stay at
-   rest until it runs.
+   has headroom. It has hysteresis and rises once per start. Its output stage draws its pull-up current from
+   the bias, so before the rise RGOOD stays under 10% of the rail from a rail of 0.5 V up (startcarrier and
+   railsweep's 1 ms ramp). REST is then released on a falling CLK edge after five edges, so that the first
+   half-period starts with the flux centred. The divide-by-two is cleared while REST is asserted. Below a rail
+   of about 0.6 V REST itself is not yet driven high, and nothing else is either. When the clock starts late,
+   the legs stay at rest until it runs. On a high rail REST waits for RGOOD only, and the clamp limits the
+   first carrier.
 
 Clock loss
-   The clock watch asserts REST after about 0.41 us without a CLK edge, and releases it as at start-up once the
-   clock returns.
+   The clock watch asserts REST after about 0.41 us without a CLK edge (0.404 to 0.418 us at tt, clockstop),
+   and releases it as at start-up once the clock returns. Its sinks have their gates on the rail, so over the
+   crossings of process, supply and temperature the timeout runs from 0.26 us (ff_cold) to 0.67 us (ss_hot) in
+   a trial deck of the cell alone, outside the plan's 0.3 to 0.6 us.
 
 Rest state
-   At rest both high sides are off and both low sides are on, and the primary is drained through about 1.5 kOhm
-   on each side, so its stored magnetizing current decays with a time constant near 0.3 us.
+   At rest all four switches of the legs are off, and the primary is drained to VAMP through about 1.5 kOhm on
+   each side, so its stored magnetizing current decays with a time constant near 0.45 us. The current leaves
+   one end of the winding and returns into the other, so VAMP carries none of it, and both ends stay within
+   about 0.6 V of VAMP: above ground, and at most 0.6 of VDD (clockstop at tt, plus 2% and full scale).
 
 What the primary side sees
    While running, the primary sees the balanced 2 MHz carrier, whose peak runs from 0.2 to 1.2 V as the rail runs

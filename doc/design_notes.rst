@@ -455,6 +455,15 @@ Operating points from the transient fallback
    operating points except the two below, each printed the figures of the last ``make test`` where that run had
    them, and all 30 spread samples read the same VREF as there and RGOOD high, with no fallback in any log.
 
+Operating points on the redrawn reference-good stage
+   In the first clean make test after the reference-good output stage and the rest paths changed, with the
+   fallback off, three operating points failed: psrr at tt, linesens at ff_hot and mismatch sample 23. In each
+   the direct newton step, gmin stepping and source stepping all failed, with singular-matrix warnings on the
+   nodes between the Rf chain's rppd segments. Skipping the direct step, as trim_curve does, solved all three
+   (linesens at ff_hot 1.57094 mV/V, as before; psrr at tt 47.6 dB), so every operating-point deck but
+   railsweep now starts with gmin stepping; railsweep's sweep keeps the direct step and its larger iteration
+   limits.
+
 Trim code 0 without the transient fallback
    With the fallback off, the operating point at code 0 failed at tt in drift_trimmed and trim_curve: dynamic
    gmin stepping lost a pivot, and true gmin and source stepping failed after it. In trim_curve, skipping the
