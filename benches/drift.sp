@@ -26,10 +26,10 @@ ROUTN outn 0 1meg
 
 .control
 * a failed operating point stops the run: ngspice exits on the error instead of falling back on a
-* transient operating point, which it reports only as a note. The direct newton step is skipped, because
-* from it gmin and source stepping both failed on the extracted core (psrr at tt, linesens at ff_hot).
+* transient operating point, which it reports only as a note. The sweep keeps the direct newton step at each
+* temperature: without it the planted PTAT fault's copy failed its operating point part-way up the sweep.
 set strict_errorhandling
-optran 0 1 1 0 1u 0
+optran 1 1 1 0 1u 0
 dc temp -40 125 1
 wrdata drift.txt v(vref)
 meas dc vmax max v(vref)

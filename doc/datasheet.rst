@@ -207,7 +207,7 @@ Layout means the drawn core itself. The loop model's figures are in their own se
      - make test, carrier
    * - Edge overshoot over the plateau, set point
      - 0.35 V
-     - 0.190 V
+     - 0.189 V
      - 0.155 V
      - 0.227 V
      - extraction and schematic
@@ -216,7 +216,7 @@ Layout means the drawn core itself. The loop model's figures are in their own se
      - 0.7 V
      - 0.317 V
      - 0.277 V
-     - 0.363 V
+     - 0.364 V
      - extraction and schematic
      - make test, carrier
    * - Supply current less the primary's net current
@@ -272,19 +272,19 @@ Layout means the drawn core itself. The loop model's figures are in their own se
      - 55 deg
      - 71.9 deg
      - 72.6 deg
-     - 71.7 deg
+     - 71.8 deg
      - extraction
      - make test, loop_gain
    * - Buffer phase margin, VREF pin open and at 50 pF
      - 55 deg
-     - 83.1 deg
-     - 85.7 deg
-     - 78.9 deg
+     - 82.8 deg
+     - 85.2 deg
+     - 78.6 deg
      - extraction
      - make test, refbuf_loop
    * - Reference supply rejection, 1 Hz to 10 kHz
      - 40 dB (stretch)
-     - 47.7 dB
+     - 47.6 dB
      - 46.7 dB
      - 48.3 dB
      - extraction
@@ -312,37 +312,37 @@ Layout means the drawn core itself. The loop model's figures are in their own se
      - make test, noise
    * - Primary before REST's release, 10 us ramp, pin open and 50 pF
      - 0.2 V
-     - 17 uV
-     - 16 uV
-     - 11 uV
+     - 224 uV
+     - 174 uV
+     - 219 uV
      - extraction and schematic
      - make test, startcarrier
    * - RGOOD rises per start
      - exactly once
      - 1
      - 1
-     - 2 (unmet)
+     - 1
      - extraction and schematic
      - make test, startcarrier
    * - RGOOD over VDD before its rise, from a 0.5 V rail, pin open and 50 pF
      - 0.2
-     -
-     -
-     -
+     - 0.099
+     - 0.100
+     - 0.092
      - extraction and schematic
      - make test, startcarrier
    * - Lowest of OUTP and OUTN while REST is asserted, start-up
      - at least -0.4 V
-     -
-     -
-     -
+     - 0.0003 V
+     - 0.0002 V
+     - 0.0010 V
      - extraction and schematic
      - make test, startcarrier
    * - VREFI over its final value during start-up, pin open and 50 pF
      - 1%
-     - 0.09, 0.07%
-     - 0.11, 0.37%
-     - 0.12, 0.05%
+     - 0.46, 0.40%
+     - 0.48, 0.40%
+     - 0.11, 0.05%
      - extraction and schematic
      - make test, startcarrier
    * - OUTP, OUTN and VAMP over VDD during start-up
@@ -354,16 +354,16 @@ Layout means the drawn core itself. The loop model's figures are in their own se
      - make test, startcarrier
    * - Carrier within 0.05 V of its settled value, opening half-period included
      - 24 us
-     - 17.0 us
-     - 21.7 us
-     - 16.5 us
+     - 17.6 us
+     - 22.4 us
+     - 16.8 us
      - extraction and schematic
      - make test, startcarrier
    * - Largest gate voltage of any MOS, start-up on 3.3 V
      - 3.3 V (out of reach)
-     - 3.609 V
-     - 3.604 V
-     - 3.609 V
+     - 3.610 V
+     - 3.605 V
+     - 3.608 V
      - extraction and schematic
      - make test, startcarrier
    * - Largest drain-source voltage of any MOS, start-up
@@ -376,7 +376,7 @@ Layout means the drawn core itself. The loop model's figures are in their own se
    * - Carrier peak, rail and SENSE ramped to 3.6 V
      - 1.2 to 1.55 V
      - 1.296 V
-     - 1.250 V
+     - 1.251 V
      - 1.364 V
      - extraction and schematic
      - make test, highrail
@@ -384,27 +384,27 @@ Layout means the drawn core itself. The loop model's figures are in their own se
      - 1.0
      - 0.449
      - 0.436
-     - 0.463
+     - 0.462
      - extraction and schematic
      - make test, highrail
    * - Largest gate voltage of any MOS at 3.6 V
      - 3.6 V (out of reach)
      - 3.914 V
-     - 3.937 V
-     - 3.913 V
+     - 3.936 V
+     - 3.915 V
      - extraction and schematic
      - make test, highrail
    * - Largest drain-source voltage of any MOS at 3.6 V
      - 3.6 V (out of reach)
-     - 4.023 V
+     - 4.024 V
      - 4.064 V
-     - 3.938 V
+     - 3.939 V
      - extraction and schematic
      - make test, highrail
    * - VBG error where RGOOD is high, rail 1.0 to 3.3 V
      - 0.5%
      - 0.091%
-     - 0.067%
+     - 0.068%
      - 0.153%
      - extraction
      - make test, railsweep
@@ -417,37 +417,37 @@ Layout means the drawn core itself. The loop model's figures are in their own se
      - make test, railsweep
    * - RGOOD over VDD before its rise, 1 ms ramp
      - 0.2
-     -
-     -
-     -
+     - 0.041
+     - 0.050
+     - 1.4e-05
      - extraction and schematic
      - make test, railsweep
    * - OUTP, OUTN and VAMP over VDD, clock stopped 1.1 to 10 us, both phases, plus 2% and full scale
      - 1.0
-     - 0.501
-     - 0.562
-     - 0.470
+     - 0.598
+     - 0.652
+     - 0.573
      - extraction and schematic
      - make test, clockstop
    * - Idle timeout, last CLK edge to REST, clock stopped high and low
      - 0.3 to 0.6 us
-     -
-     -
-     -
+     - 0.404 to 0.418 us
+     - 0.443 to 0.453 us
+     - 0.405 to 0.423 us
      - extraction and schematic
      - make test, clockstop
    * - Lowest of OUTP and OUTN while REST is asserted, clock stopped
      - at least -0.4 V
-     -
-     -
-     -
+     - 0.061 V
+     - 0.046 V
+     - 0.091 V
      - extraction and schematic
      - make test, clockstop
    * - Carrier while the rail ramps and CLK starts 20 us late
      - 0.2 V
-     - 17 uV
-     - 16 uV
-     - 12 uV
+     - 38 uV
+     - 35 uV
+     - 37 uV
      - extraction and schematic
      - make test, latestart
    * - Running carrier 4 to 6 us after the late clock
@@ -459,21 +459,20 @@ Layout means the drawn core itself. The loop model's figures are in their own se
      - make test, latestart
    * - Loop model's transfer gain against the transistors'
      - 5%
-     - 0.27%
+     - 0.28%
      - 0.07%
      - 0.57%
      - model, extraction and schematic
      - make test, model
    * - Area of the drawn core
      - none (stretch)
-     - 93,795 um2
+     - 94,616 um2
      -
      -
      - layout
      - make test, core_area (bounding box)
 
-rgood_once is unmet at ff_hot: early in the ramp, with the rail near 0.5 V, RGOOD follows the rail up to
-75% of it and falls again, before its real rise (design notes). Four rows are out of reach (see Absolute maximum ratings) and are printed as unmet with their best figures.
+Four rows are out of reach (see Absolute maximum ratings) and are printed as unmet with their best figures.
 The rows whose limit is 1.0 give the highest of OUTP, OUTN and VAMP as a fraction of VDD.
 
 Records were made outside CI, each from the extracted core with its own command. On the present drawing,

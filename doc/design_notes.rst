@@ -460,9 +460,11 @@ Operating points on the redrawn reference-good stage
    fallback off, three operating points failed: psrr at tt, linesens at ff_hot and mismatch sample 23. In each
    the direct newton step, gmin stepping and source stepping all failed, with singular-matrix warnings on the
    nodes between the Rf chain's rppd segments. Skipping the direct step, as trim_curve does, solved all three
-   (linesens at ff_hot 1.57094 mV/V, as before; psrr at tt 47.6 dB), so every operating-point deck but
-   railsweep now starts with gmin stepping; railsweep's sweep keeps the direct step and its larger iteration
-   limits.
+   (linesens at ff_hot 1.57094 mV/V, as before; psrr at tt 47.6 dB), so the operating-point decks now start
+   with gmin stepping. The two temperature and rail sweeps keep the direct step: railsweep with its larger
+   iteration limits, and drift because without it the planted PTAT fault's copy failed its operating point
+   part-way up the temperature sweep, which left the fault uncaught (``make test``); with it that copy reads
+   1197 ppm/C at tt and the fault is caught.
 
 Trim code 0 without the transient fallback
    With the fallback off, the operating point at code 0 failed at tt in drift_trimmed and trim_curve: dynamic

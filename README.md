@@ -16,7 +16,7 @@ demand for more power.
    TRIM0..TRIM4)         |    +-- 20k --> VREF pin         +---- Rf ----+          +- clamp <+ (VAMP against VREF)             |
                          +--> reference good --> RGOOD                                                                         |
  CLK 4 MHz --> divide-by-two (cleared by REST) --> phase splitter --> PH1, PH2 ------------------------------------------------+
- CLK, RGOOD --> clock watch --> REST (legs off, primary drained through 1.5 kOhm a side) --------------------------------------+
+ CLK, RGOOD --> clock watch --> REST (legs off, primary drained to VAMP through 1.5 kOhm a side) ------------------------------+
 ```
 
 Every block is a hand-written SPICE subcircuit on sg13_hv MOS, npn13G2, rppd and cap_cmim, one a file in
@@ -43,8 +43,8 @@ otherwise. A blank cell is a corner that the row does not name.
 | 0.7 V crossing, code 16 | | 3.3021 V | 3.3154 V | 3.2810 V | carrier |
 | Carrier 2% below and above the crossing | 0.2 and 1.2 V within 0.15 V | 0.217, 1.179 V | 0.212, 1.186 V | 0.231, 1.159 V | carrier |
 | Duty cycle at the primary | 49 to 51% | 49.96% | 49.97% | 49.95% | carrier |
-| Edge overshoot over the plateau, set point | 0.35 V | 0.190 V | 0.155 V | 0.227 V | carrier |
-| VAMP swing, set point | 0.7 V | 0.317 V | 0.277 V | 0.363 V | carrier |
+| Edge overshoot over the plateau, set point | 0.35 V | 0.189 V | 0.155 V | 0.227 V | carrier |
+| VAMP swing, set point | 0.7 V | 0.317 V | 0.277 V | 0.364 V | carrier |
 | Supply current less the primary's net current | 0.5 mA at tt | 0.252 mA | | | carrier |
 | Reference drift, code 16, box method | 60 ppm/C at tt | 8.0 ppm/C | | | drift |
 | Reference drift after trim at 27 C | 40 ppm/C (stretch) | 8.0 ppm/C | | | drift_trimmed |
@@ -52,30 +52,35 @@ otherwise. A blank cell is a corner that the row does not name.
 | RGOOD high under mismatch, 30 seeds | every sample | 30 of 30 | | | mismatch |
 | Start-up error 50 us after 3.0 V, worse of 10 us and 1 ms ramps | 0.5% | 0.030% | 0.00019% | 0.062% | startup |
 | Final VREF of the start-up bench | 1.0 to 1.07 V | 1.0332 V | 1.0351 V | 1.0292 V | startup |
-| Amplifier phase margin in its network, loaded | 55 deg | 71.9 deg | 72.6 deg | 71.7 deg | loop_gain |
-| Buffer phase margin, VREF pin open and at 50 pF | 55 deg | 83.1 deg | 85.7 deg | 78.9 deg | refbuf_loop |
-| Reference supply rejection, 1 Hz to 10 kHz | 40 dB (stretch) | 47.7 dB | 46.7 dB | 48.3 dB | psrr |
+| Amplifier phase margin in its network, loaded | 55 deg | 71.9 deg | 72.6 deg | 71.8 deg | loop_gain |
+| Buffer phase margin, VREF pin open and at 50 pF | 55 deg | 82.8 deg | 85.2 deg | 78.6 deg | refbuf_loop |
+| Reference supply rejection, 1 Hz to 10 kHz | 40 dB (stretch) | 47.6 dB | 46.7 dB | 48.3 dB | psrr |
 | Reference line sensitivity, core with its load, VDD stepped 1% | 2 mV/V | 1.48 mV/V | 1.60 mV/V | 1.57 mV/V | linesens |
 | Network ratio 1 + Rf/R1, read on its resistors | 30.69 to 31.31 | 31.000 | 31.000 | 31.000 | closed_gain |
 | Reference noise, 10 Hz to 100 kHz, estimate from .noise | none (stretch) | 64 uV | 59 uV | 72 uV | noise |
-| Primary before RGOOD, 10 us ramp, pin open and 50 pF | 0.2 V | 17 uV | 16 uV | 11 uV | startcarrier |
-| RGOOD rises per start | exactly once | 1 | 1 | 2 (unmet) | startcarrier |
-| VREFI over its final value during start-up, pin open and 50 pF | 1% | 0.09, 0.07% | 0.11, 0.37% | 0.12, 0.05% | startcarrier |
+| Primary before REST's release, 10 us ramp, pin open and 50 pF | 0.2 V | 224 uV | 174 uV | 219 uV | startcarrier |
+| RGOOD rises per start | exactly once | 1 | 1 | 1 | startcarrier |
+| RGOOD over VDD before its rise, from a 0.5 V rail, pin open and 50 pF | 0.2 | 0.099 | 0.100 | 0.092 | startcarrier |
+| Lowest of OUTP and OUTN while REST is asserted, start-up | at least -0.4 V | 0.0003 V | 0.0002 V | 0.0010 V | startcarrier |
+| VREFI over its final value during start-up, pin open and 50 pF | 1% | 0.46, 0.40% | 0.48, 0.40% | 0.11, 0.05% | startcarrier |
 | OUTP, OUTN and VAMP over VDD during start-up | 0.05 V | 0 V | 0 V | 0 V | startcarrier |
-| Carrier within 0.05 V of its settled value | 24 us | 17.0 us | 21.7 us | 16.5 us | startcarrier |
-| Largest gate voltage of any MOS, start-up on 3.3 V | 3.3 V (out of reach) | 3.609 V | 3.604 V | 3.609 V | startcarrier |
+| Carrier within 0.05 V of its settled value, opening half-period included | 24 us | 17.6 us | 22.4 us | 16.8 us | startcarrier |
+| Largest gate voltage of any MOS, start-up on 3.3 V | 3.3 V (out of reach) | 3.610 V | 3.605 V | 3.608 V | startcarrier |
 | Largest drain-source voltage of any MOS, start-up | 3.3 V (out of reach) | 3.717 V | 3.750 V | 3.632 V | startcarrier |
-| Carrier peak, rail and SENSE at 3.6 V | 1.55 V | 1.296 V | 1.250 V | 1.364 V | highrail |
-| OUTP, OUTN and VAMP over VDD at 3.6 V | 1.0 | 0.449 | 0.436 | 0.463 | highrail |
-| Largest gate voltage of any MOS at 3.6 V | 3.6 V (out of reach) | 3.914 V | 3.937 V | 3.913 V | highrail |
-| Largest drain-source voltage of any MOS at 3.6 V | 3.6 V (out of reach) | 4.023 V | 4.064 V | 3.938 V | highrail |
-| VBG error where RGOOD is high, rail 1.0 to 3.3 V | 0.5% | 0.091% | 0.067% | 0.153% | railsweep |
+| Carrier peak, rail and SENSE ramped to 3.6 V | 1.2 to 1.55 V | 1.296 V | 1.251 V | 1.364 V | highrail |
+| OUTP, OUTN and VAMP over VDD at 3.6 V | 1.0 | 0.449 | 0.436 | 0.462 | highrail |
+| Largest gate voltage of any MOS at 3.6 V | 3.6 V (out of reach) | 3.914 V | 3.936 V | 3.915 V | highrail |
+| Largest drain-source voltage of any MOS at 3.6 V | 3.6 V (out of reach) | 4.024 V | 4.064 V | 3.939 V | highrail |
+| VBG error where RGOOD is high, rail 1.0 to 3.3 V | 0.5% | 0.091% | 0.068% | 0.153% | railsweep |
 | Lowest rail with RGOOD high | 3.0 V | 2.84 V | 2.85 V | 2.83 V | railsweep |
-| OUTP, OUTN and VAMP over VDD, clock stopped 1.1 to 10 us, both phases, plus 2% and full scale | 1.0 | 0.501 | 0.562 | 0.470 | clockstop |
-| Carrier while the rail ramps and CLK starts 20 us late | 0.2 V | 17 uV | 16 uV | 12 uV | latestart |
+| RGOOD over VDD before its rise, 1 ms ramp | 0.2 | 0.041 | 0.050 | 1.4e-05 | railsweep |
+| OUTP, OUTN and VAMP over VDD, clock stopped 1.1 to 10 us, both phases, plus 2% and full scale | 1.0 | 0.598 | 0.652 | 0.573 | clockstop |
+| Idle timeout, last CLK edge to REST, clock stopped high and low | 0.3 to 0.6 us | 0.404 to 0.418 us | 0.443 to 0.453 us | 0.405 to 0.423 us | clockstop |
+| Lowest of OUTP and OUTN while REST is asserted, clock stopped | at least -0.4 V | 0.061 V | 0.046 V | 0.091 V | clockstop |
+| Carrier while the rail ramps and CLK starts 20 us late | 0.2 V | 38 uV | 35 uV | 37 uV | latestart |
 | Running carrier 4 to 6 us after the late clock | 0.2 to 1.2 V | 0.681 V | 0.587 V | 0.829 V | latestart |
-| Loop model's transfer gain against the transistors' | 5% | 0.27% | 0.07% | 0.57% | model |
-| Area of the drawn core | none (stretch) | 93,795 um2 (bounding box) | | | ovem_core layout |
+| Loop model's transfer gain against the transistors' | 5% | 0.28% | 0.07% | 0.57% | model |
+| Area of the drawn core | none (stretch) | 94,616 um2 (bounding box) | | | ovem_core layout |
 
 Records made outside CI, each with its command, from the extracted core. On the present drawing:
 `doc/trim_mismatch.rst` (`make trim-mismatch`, 20 samples trimmed at 27 C, a core-level DC run with the
@@ -86,6 +91,8 @@ slowest step takes 6.85 us to come within 5 mV, so the bench holds each level 9.
 (`doc/run_cost.rst`). `doc/crossings.rst` (`make crossings`, made at the 9.1 us dwell) holds each block's shortest
 bench at the five crossings of the ranges; all 25 runs finished, and every row that applies is met, the carrier
 bench at ss_hot and ss_bcs included. At ff_cold both carrier runs stopped with trap and ran again with gear.
+clockstop at every crossing and the duty deck clockduty at ff_cold joined the target afterwards and have not
+been run in it; the clock watch's timeout at the crossings is in `signoff/pending`.
 function_tt, the window for tt, is printed at every corner that the carrier bench runs; it reads 7.07 V/V at
 ss_hot and 7.20 V/V at ff_hot_low, where the all-corner row function holds.
 `doc/mismatch300.rst` (`make mismatch300`, 300 samples at tt) was made on an earlier drawing, before the
@@ -100,9 +107,6 @@ Its records, the set-point error
 after trim over -40 to 125 C and 3.0 to 3.6 V and the transfer curve, are in `doc/model_setpoint.rst` and
 `doc/model_transfer.rst` (printed by `model/records.py` from the model bench's tt run in `make test`; `make
 model-records` repeats them), and its figures at each corner are in `doc/datasheet.rst`.
-
-rgood_once is unmet at ff_hot (see `signoff/pending`): early in the ramp, with the rail near 0.5 V, RGOOD
-follows the rail up to 75% of it and falls again, before its real rise; the design notes give what was tried.
 
 Four rows are out of reach and printed as unmet (their three attempts are in `signoff/ovem.toml`): no MOS may
 see more than the rail, at 3.3 V during start-up and at 3.6 V. Clock and gate edges of 2 ns lift logic nodes 0.1
