@@ -46,6 +46,8 @@ end
 
 * 1 ms ramp, the flag against the rail from 0.5 V up to 2 us before its last rise
 tran 100n 1m 0 200n
+let simulated_us = 1e6*time[length(time) - 1]
+echo simulated_us = $&simulated_us
 let rail = v(vdd)
 let frac = v(rgood)/(rail + 0.1*(rail lt 0.1))
 let rise_at = -1
