@@ -225,8 +225,9 @@ Start-up, rest and clock watch
 ------------------------------
 
 The review of the drawn core (DR27, DR31 to DR33, DR44) and the second reading of the plan (DR45, DR48) found
-faults in the start-up, the operating points, the rest paths and the clock watch. Figures quoted here come from the extracted core
-with the other cells as schematics.
+faults in the start-up, the operating points, the rest paths and the clock watch. Figures quoted here come
+from the extracted core with the other cells as schematics, in the last clean make test unless another run is
+named.
 
 .. list-table::
    :header-rows: 1
@@ -244,8 +245,9 @@ with the other cells as schematics.
      - XOP draws its current from two bias-mirror units (5 uA), which pass nothing until the bias runs; XON at
        W 2 um L 0.6 um; 0.3 pF of cap_cmim on RGOOD; RGOOD's bus in a group of its own 3 um clear of SB and QC,
        its coupling to SB 20 fF against 62.
-     - startcarrier at every corner (rgood_once, rgood_low_start: 0.098 at tt, 0.100 at ss_cold with 50 pF);
-       railsweep's 1 ms ramp (rgood_low_ramp: 0.041 at tt, 0.050 at ss_cold, under 0.06 at every crossing)
+     - startcarrier at every corner (rgood_once met, one rise at each; rgood_low_start 0.092 to 0.100);
+       railsweep's 1 ms ramp (rgood_low_ramp: 0.041 at tt, 0.050 at ss_cold, under 0.06 at every crossing in
+       the reference-good trial runs)
    * - DR31
      - start_at_rest ended at RGOOD's first rise, so a glitch ended it early; start_settled timed from that rise
        and skipped the carrier's opening half-period, which at ff_hot opens near 1.5 V.
@@ -285,12 +287,12 @@ with the other cells as schematics.
      - Both paths return to VAMP, which carries none of the stored current, through 24 um switches; 4 um
        switches, their sources at VAMP, lost their drive to the body effect and let one end rise to 3.07 V on a
        3.0 V rail.
-     - clockstop (rest_low_v) and startcarrier (start_rest_low) at every corner; lowest 0.050 V and peak ratio
-       0.652 in clockstop's deck at ss_cold, phase 1, 3.6 V on SENSE
+     - clockstop (rest_low: 0.046 V at the lowest, at ss_cold; clock_stop: peak ratio 0.652 at the highest) and
+       startcarrier (start_rest_low: 0.0002 V at the lowest) at every corner
    * - DR45
      - A REST that waited for VEA in range would never release on a high rail, and highrail, from its operating
        point at 3.6 V with RGOOD already high and judging only maxima, passed a dead carrier.
      - high
      - REST waits for RGOOD only, as built; highrail ramps the rail and SENSE from 0 to 3.6 V in 1 us with CLK
        running, and high_rail_peak needs at least 1.2 V.
-     - highrail at every corner (1.251 V at ss_cold, released at 16.4 us; 1.364 V at ff_hot)
+     - highrail at every corner (1.251 V at ss_cold, released at 16.4 us, to 1.364 V at ff_hot)
