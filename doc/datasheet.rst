@@ -639,10 +639,10 @@ Start-up
    first carrier.
 
 Clock loss
-   The clock watch asserts REST after about 0.41 us without a CLK edge (0.404 to 0.418 us at tt, clockstop),
-   and releases it as at start-up once the clock returns. Its sinks have their gates on the rail, so over the
-   crossings of process, supply and temperature the timeout runs from 0.26 us (ff_cold) to 0.67 us (ss_hot) in
-   a trial deck of the cell alone, outside the plan's 0.3 to 0.6 us.
+   The clock watch asserts REST after about 0.41 us without a CLK edge (0.404 to 0.453 us at tt, ss_cold and
+   ff_hot, clockstop), and releases it as at start-up once the clock returns. Its sinks have their gates on
+   the rail, so over the crossings of process, supply and temperature the timeout runs from 0.26 us (ff_cold)
+   to 0.67 us (ss_hot) in a trial deck of the cell alone, outside the plan's 0.3 to 0.6 us.
 
 Rest state
    At rest all four switches of the legs are off, and the primary is drained to VAMP through about 1.5 kOhm on
