@@ -564,8 +564,9 @@ and the other decks that start from a powered rail keep the default floor.
 Clean make test
 ---------------
 
-Three runs of ``.ci/run`` on a clean clone, each alone on the 8-core machine with an empty HOME; all passed,
-with ``signoff run`` OPEN on the five rows in ``signoff/pending`` and SIGNOFF PASS on ovem_core.
+Runs of ``.ci/run`` on a clean clone, each alone on the 8-core machine with an empty HOME. The first three
+passed, with ``signoff run`` OPEN on the rows in ``signoff/pending`` and SIGNOFF PASS on ovem_core; the next two
+failed and are kept for their cost; the sixth passed the same way.
 
 .. list-table::
    :header-rows: 1
@@ -585,27 +586,51 @@ with ``signoff run`` OPEN on the five rows in ``signoff/pending`` and SIGNOFF PA
      - 30 min 50 s
      - 198.1 min (3.30 h)
      - carrier 11.5 to 13.5, regulation 12.1 to 13.3, highrail 10.2 to 14.9, startcarrier 8.0 to 20.5
-   * - third, the final code (``doc/run_cost_table.rst``)
+   * - third
      - the same simulations; dead code removed
      - 32 min 37 s
      - 211.7 min (3.53 h)
      - carrier 12.8 to 13.9, regulation 12.9 to 13.6, highrail 12.6 to 15.1, startcarrier 7.9 to 20.7
+   * - fourth, failed
+     - the start-up and rest repairs, highrail from a ramp (20.5 us), the operating-point fallback off, the pivot
+       floor on the runs from an unpowered rail; three operating points failed (design notes)
+     - 27 min 48 s
+     - 197.3 min (3.29 h)
+     - not tabulated
+   * - fifth, failed
+     - the direct newton step skipped in the operating-point decks; the PTAT fault's drift run failed its
+       operating point, so the fault was not caught
+     - 25 min 52 s
+     - 179.6 min (2.99 h)
+     - not tabulated
+   * - sixth, the final code (``doc/run_cost_table.rst``)
+     - drift keeps the direct step
+     - 23 min 16 s
+     - 160.4 min (2.67 h)
+     - carrier 9.7 to 12.0, regulation 10.3 to 11.5, model 10.0 to 10.7, highrail 6.4 to 7.5, startcarrier 5.5
+       to 6.8, clockstop 5.0 to 6.3, latestart 2.4 to 2.7
+
+The sixth run meets the 30 minutes of wall and the 3 hours of CPU. Beside the cuts, its whole-circuit runs at
+ss_cold cost what their tt runs do (the pivot floor). clockstop's twelve runs took 1,772 s against 2,321 s in
+the third run, with the rest paths changed between them, so how much of the difference is the machine's own
+speed is not known. The carrier, regulation and model benches still take more than 10 s of CPU per simulated
+microsecond at some corners.
 
 The second run saved 357 s in highrail, and its other benches took 2 to 13% more CPU for the same runs
 (clockstop 2,016 s against 1,790 s), so the machine's own speed moved by about as much as the last cuts saved.
 The third run printed every figure of the second, and took 7% more CPU than it (clockstop 2,321 s).
-No run meets the 3 hours of CPU or the 10 s per simulated microsecond, and the second and third missed 30
-minutes of wall by 50 s and 2 min 37 s. On this machine the same 4 us profile trial took 43.6 s of CPU alone, where it took 28.7 s on
+None of the first three met the 3 hours of CPU, and the second and third missed 30 minutes of wall by 50 s
+and 2 min 37 s. On this machine the same 4 us profile trial took 43.6 s of CPU alone, where it took 28.7 s on
 the machine of an earlier session; at that speed the second run would be about 2.2 hours and the carrier bench
 about 8 s per simulated microsecond, which is an estimate, not a measurement.
 
-Three recorded attempts at the whole-circuit cost: the merges and trapezoidal integration (3.2 times less CPU
+Four recorded attempts at the whole-circuit cost: the merges and trapezoidal integration (3.2 times less CPU
 on the carrier bench), clockstop and latestart through the deck builder (latestart 490 s elapsed to 93 s of CPU
-at tt, clockstop 430 to 474 s elapsed to about 150 s), and the highrail and modulator cuts. Tried and not taken:
+at tt, clockstop 430 to 474 s elapsed to about 150 s), the highrail and modulator cuts, and the pivot floor
+(startcarrier at ss_cold 578 s to 168 s). Tried and not taken:
 KLU (3% less), reltol 2e-4 (5% less), a 20 ns step limit (5% fewer points, no less CPU), trap on clockstop with
 the bandgap pair's units separate (stopped at the same restart), and gear for startcarrier at ss_cold (663 s of
-CPU against trap's 515 s). What is left: startcarrier at ss_cold costs 2.5 times its tt run per simulated microsecond
-with fewer time points, and cut to 12 us with the same iterations (the pivot floor above); clockstop's 12 runs are 2,016 to 2,321 s; and a
-whole-circuit point costs about 11 ms of CPU, 71% of it in device evaluation by DR42's profile. The CPU, wall
-and per-microsecond figures stay in ``signoff/pending``.
+CPU against trap's 515 s). What is left: the carrier, regulation and model benches at 10 to 12 s of CPU per
+simulated microsecond, where a whole-circuit point costs about 11 ms of CPU, 71% of it in device evaluation by
+DR42's profile. The per-microsecond figure stays in ``signoff/pending``.
 
