@@ -186,12 +186,13 @@ ff_hot; edge overshoot and VAMP swing move by up to 2.2 mV, toward a run at a se
 
 ## Run cost
 
-A clean `make test` of the present code on an 8-core machine took 32 min 37 s of wall time and 3.53 hours of
+A clean `make test` of the present code on an 8-core machine took 23 min 16 s of wall time and 2.67 hours of
 CPU (`doc/run_cost_table.rst`, printed by `benches/run_cost.py` from signoff's logs, with every bench run's CPU
-seconds and simulated microseconds). The same simulations took 30 min 50 s and 3.30 hours in the run before it,
-and the run before the last cuts 29 min 18 s and 3.24 hours, on the same machine. Every run misses the 3 hours
-of CPU, the last two miss 30 minutes, and the carrier bench's whole-circuit runs take 11.5 to 13.9 s of CPU per
-simulated microsecond against 10; the three items are in `signoff/pending`, and `doc/run_cost.rst`
+seconds and simulated microseconds), within the 30 minutes and 3 hours. The carrier, regulation and model
+benches' whole-circuit runs still take 9.7 to 12.0 s of CPU per simulated microsecond against 10, which stays
+in `signoff/pending`. Runs that start from an unpowered rail (startcarrier, highrail, latestart) set ngspice's
+pivot floor to 1e-20: at -40 C the default ordered the matrix around off-diagonal pivots for the whole run and
+cost them two to three times their tt runs. `doc/run_cost.rst`
 gives the profile, each cut and the runs that show it harmless, the dwell and settling, and what is left. In the
 before-and-after runs (9.1 us a level) the carrier bench took 730 to 827 s of CPU a corner after the cuts,
 against 2,304 to 2,680 s before. A whole-circuit command bench prints cpu_s, whole_runs, whole_simulated_us,
