@@ -327,7 +327,9 @@ Carrier opens high at ff_hot (open)
    at 13.3 us, while VREFI, inside the detector's 25 mV window, is still about 2% below its final value, and the
    first half-periods of the carrier peak near 1.5 V before settling to 0.84 V within about 3 us. start_settled
    and start_over_rail are met (16.5 us, and no node over VDD). With the 1.5 pF timer RGOOD now rises about 1.5 us
-   earlier there than with 2 pF; whether the primary side tolerates the opening peak is not checked.
+   earlier there than with 2 pF; whether the primary side tolerates the opening peak is not checked. Since
+   start_settled judges the opening half-period too, it reads 16.75 us (pin open) and 16.5 us (50 pF) at ff_hot
+   in ``make test``.
 
 Reference spread after the buffer change (open)
    The spread row's sigma over mean rose from 0.481% to 0.570% (30 seeds at tt, ``make test``) with the buffer's
