@@ -409,7 +409,11 @@ Winding end below ground at rest
    0.3 mA, so at ss_cold with 3.6 V on SENSE the end that took the current rose to 3.07 V, over the 3.0 V rail
    (clockstop's deck, phase 1, peak ratio 1.024). At 24 um the ends sit within about 0.55 V of VAMP, the lowest
    at 0.050 V and the highest at 0.652 of the rail in the same run (0.028 V lowest at tt, plus 2%, with the
-   narrow switch).
+   narrow switch). At the ss_hot crossing (clockstop through ``make crossings``' target, extracted core) the
+   clock watch's timeout is 0.67 us, so more current is stored before each stop: at full scale the end that
+   takes it rises to 1.18 of the 3.0 V rail, and at plus 2% the carrier has not decayed to a third by a restart.
+   Every CI corner and the other four crossings read at most 0.80 with the lowest end at 0.035 V or more. A
+   timeout held to 0.6 us is the first remedy; the open item is in signoff/pending.
 
 Start-up windows that could miss what they watch
    startcarrier ended its at-rest window at RGOOD's first rise, so a glitch ended it early, and judged settling

@@ -278,8 +278,9 @@ named.
      - Open. A cell that times with VGS/R from the NBIAS unit's density, about 4RC, held 0.356 to 0.528 us at
        the eight corners, but stopped the whole-circuit clockstop runs on their time step in five attempts
        (``doc/design_notes.rst``), so the rail-gated sinks stay and the crossings are in ``signoff/pending``.
-     - clockstop at every corner (idle_timeout_max and idle_timeout_min, 0.404 to 0.418 us at tt); clockstop and
-       clockduty in ``make crossings``, not run yet
+     - clockstop at every corner (idle_timeout_max and idle_timeout_min, 0.404 to 0.453 us); clockstop at the
+       five crossings (0.260 us at ff_cold to 0.675 us at ss_hot) and clockduty at ff_cold (REST at 0.021 of the
+       rail), run through ``make crossings``' targets
    * - DR44
      - Both 1.5 kOhm rest paths returned to VSS, so at each entry into rest the returning end of the winding
        fell to -0.52 V for about 0.3 us (clockstop, tt, plus 2%), held by the legs' drain junctions.
@@ -288,7 +289,8 @@ named.
        switches, their sources at VAMP, lost their drive to the body effect and let one end rise to 3.07 V on a
        3.0 V rail.
      - clockstop (rest_low: 0.046 V at the lowest, at ss_cold; clock_stop: peak ratio 0.652 at the highest) and
-       startcarrier (start_rest_low: 0.0002 V at the lowest) at every corner
+       startcarrier (start_rest_low: 0.0002 V at the lowest) at every corner; at the ss_hot crossing, with the
+       0.67 us timeout, clockstop reads a peak ratio of 1.18 at full scale (open, ``signoff/pending``)
    * - DR45
      - A REST that waited for VEA in range would never release on a high rail, and highrail, from its operating
        point at 3.6 V with RGOOD already high and judging only maxima, passed a dead carrier.
