@@ -641,8 +641,9 @@ Start-up
 Clock loss
    The clock watch asserts REST after about 0.41 us without a CLK edge (0.404 to 0.453 us at tt, ss_cold and
    ff_hot, clockstop), and releases it as at start-up once the clock returns. Its sinks have their gates on
-   the rail, so over the crossings of process, supply and temperature the timeout runs from 0.26 us (ff_cold)
-   to 0.67 us (ss_hot) in a trial deck of the cell alone, outside the plan's 0.3 to 0.6 us.
+   the rail, so over the crossings of process, supply and temperature the timeout runs from 0.260 us (ff_cold)
+   to 0.675 us (ss_hot) in clockstop on the whole circuit, outside the plan's 0.3 to 0.6 us. At ss_hot the
+   longer stop stores more current, and at full scale a winding end rises to 1.18 of the rail at rest.
 
 Rest state
    At rest all four switches of the legs are off, and the primary is drained to VAMP through about 1.5 kOhm on

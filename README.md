@@ -91,8 +91,10 @@ slowest step takes 6.85 us to come within 5 mV, so the bench holds each level 9.
 (`doc/run_cost.rst`). `doc/crossings.rst` (`make crossings`, made at the 9.1 us dwell) holds each block's shortest
 bench at the five crossings of the ranges; all 25 runs finished, and every row that applies is met, the carrier
 bench at ss_hot and ss_bcs included. At ff_cold both carrier runs stopped with trap and ran again with gear.
-clockstop at every crossing and the duty deck clockduty at ff_cold joined the target afterwards and have not
-been run in it; the clock watch's timeout at the crossings is in `signoff/pending`.
+clockstop at every crossing and the duty deck clockduty at ff_cold joined the target afterwards and were run
+through its targets for them alone, so `doc/crossings.rst` does not hold them: the idle timeout reads 0.260 us
+at ff_cold to 0.675 us at ss_hot, where the full-scale clock stop also lifts a winding end to 1.18 of the rail
+(both in `signoff/pending`), and clockduty keeps REST at 0.021 of the rail.
 function_tt, the window for tt, is printed at every corner that the carrier bench runs; it reads 7.07 V/V at
 ss_hot and 7.20 V/V at ff_hot_low, where the all-corner row function holds.
 `doc/mismatch300.rst` (`make mismatch300`, 300 samples at tt) was made on an earlier drawing, before the
