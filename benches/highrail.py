@@ -49,17 +49,14 @@ wrdata ovem_run.txt {' '.join(COLUMNS[1:])}
 """
     table, log = circuit.run(folder, "highrail", text, COLUMNS)
     times = table["time"]
-    rest = [rest / rail if rail >= LOGIC_RAIL else 1.0 for rest, rail in zip(table["rest"], table["vrail"])]
-    releases = measure.falling_edges(times, rest, 0.7, 0.3)
-    if not releases:
-        raise measure.MeasureError("REST was never released")
+    release = measure.last_release(times, measure.rail_fraction(table["rest"], table["vrail"], LOGIC_RAIL, 1.0))
     peak = measure.carrier_peak(times, table["vpri"], STOP - MEASURE, STOP)
     held = [time >= RAMP for time in times]
     highest = measure.extreme_while(times, [max(p, n, a) for p, n, a in zip(table["outp"], table["outn"], table["vamp"])],
                                     held, max)
     (gate, gate_device), (drain, drain_device) = stress.worst(log, found)
 
-    print(f"release_us = {1e6 * releases[-1]:.4g}")
+    print(f"release_us = {1e6 * release:.4g}")
     print(f"peak_v = {peak:.4g}")
     print(f"peak_ratio = {highest / measure.extreme_while(times, table['vrail'], held, min):.4g}")
     print(f"vgs_max_v = {gate:.4g}")

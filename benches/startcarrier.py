@@ -18,10 +18,7 @@ COLUMNS = ["time", "vpri", "vrail", "vrefi", "rgood", "rest", "outp", "outn", "v
 
 
 def report(times, table, good, rest, rise, log, found):
-    releases = measure.falling_edges(times, rest, 0.7, 0.3)
-    if not releases:
-        raise measure.MeasureError("REST was never released")
-    release = releases[-1]
+    release = measure.last_release(times, rest)
     rising = measure.last_below(times, good, rise, RISE_FROM)
     before = [time <= rising for time in times]
     resting = [time < release for time in times]
@@ -85,9 +82,8 @@ wrdata ovem_run.txt {' '.join(COLUMNS[1:])}
     table, log = circuit.run(folder, "startcarrier", text, COLUMNS)
     times = table["time"]
 
-    logic = [rail >= LOGIC_RAIL for rail in table["vrail"]]
-    good = [good / max(rail, LOGIC_RAIL) if on else 0.0 for good, rail, on in zip(table["rgood"], table["vrail"], logic)]
-    rest = [rest / max(rail, LOGIC_RAIL) if on else 1.0 for rest, rail, on in zip(table["rest"], table["vrail"], logic)]
+    good = measure.rail_fraction(table["rgood"], table["vrail"], LOGIC_RAIL, 0.0)
+    rest = measure.rail_fraction(table["rest"], table["vrail"], LOGIC_RAIL, 1.0)
     rises = measure.rising_edges(times, good, 0.3, 0.7)
     print(f"rgood_rises = {len(rises)}")
     if len(rises) != 1:

@@ -510,3 +510,18 @@ def test_last_below_and_extreme_while():
         measure.extreme_while(times, values, [False] * 5, max)
     with pytest.raises(measure.MeasureError):
         measure.extreme_while(times, values[:2] + [math.nan] + values[3:], flags, max)
+
+
+def test_rail_fraction_and_last_release():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+    rails = [0.2, 1.0, 2.0, 2.0, 2.0, 2.0]
+    rest = [0.1, 0.9, 1.8, 0.2, 1.9, 0.1]
+    fraction = measure.rail_fraction(rest, rails, 0.5, 1.0)
+    assert fraction == pytest.approx([1.0, 0.9, 0.9, 0.1, 0.95, 0.05])
+    assert measure.rail_fraction(rest, rails, 0.5, 0.0)[0] == 0.0
+    assert measure.last_release(times, fraction) == 5.0
+    assert measure.last_release(times, fraction[:4] + [0.95, 0.95]) == 3.0
+    with pytest.raises(measure.MeasureError):
+        measure.rail_fraction(rest[:-1], rails, 0.5, 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.last_release(times, [1.0] * 6)

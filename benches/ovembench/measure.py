@@ -177,6 +177,21 @@ def falling_edges(times, values, high, low):
     return rising_edges(times, [-value for value in values], -high, -low)
 
 
+def rail_fraction(values, rails, logic_rail, below):
+    """Each sample over its rail where the rail has reached logic_rail, and below where it has not."""
+    if len(values) != len(rails):
+        raise MeasureError(f"trace has {len(values)} values and {len(rails)} rail samples")
+    return [value / rail if rail >= logic_rail else below for value, rail in zip(values, rails)]
+
+
+def last_release(times, rest):
+    """Time of REST's last fall through 30% of the rail after being above 70%, from its fraction of the rail."""
+    releases = falling_edges(times, rest, 0.7, 0.3)
+    if not releases:
+        raise MeasureError("REST was never released")
+    return releases[-1]
+
+
 def last_below(times, values, before, level):
     """Last sample time up to before at which the trace is at or below level."""
     _check_trace(times, values)
