@@ -86,9 +86,10 @@ XPhighn VAMP gatehnb OUTN VDD sg13_hv_pmos w=24u l=0.5u ng=4
 XNlown OUTN gateln VSS VSS sg13_hv_nmos w=22u l=0.6u ng=4 $ same as the OUTP low side
 
 * rest discharge paths
-* about 1.5 kOhm a side, so the magnetizing current decays in about 0.3 us with every switch off. Both
-* paths return to VAMP: the stored current leaves one end and comes back into the other, so VAMP carries
-* none of it, and the returning end stays near VAMP less 1 V instead of a diode drop below ground.
+* about 1.5 kOhm a side, so with every switch off the magnetizing current decays with a time constant
+* near 0.45 us. Both paths return to VAMP: the stored current leaves one end and comes back into the other,
+* so VAMP carries none of it, and both ends stay within about 0.6 V of VAMP instead of one going a diode
+* drop below ground.
 XRrestp OUTP restp VSS rppd w=2u l=7.5u
 XNrestp restp REST VAMP VSS sg13_hv_nmos w=24u l=0.6u ng=4 $ wide, its source sits at VAMP and loses gate drive to the body effect
 XRrestn OUTN restn VSS rppd w=2u l=7.5u
