@@ -170,7 +170,7 @@ Layout means the drawn core itself. The loop model's figures are in their own se
      - -0.249% (code 17)
      - extraction and schematic
      - make test, regulation
-   * - Transfer gain
+   * - Transfer gain, chord from 1% below to 1% above the 0.7 V crossing
      - 7.22 to 7.98 (tt), 6.46 to 8.74
      - 7.40 V/V
      - 7.50 V/V
@@ -289,7 +289,7 @@ Layout means the drawn core itself. The loop model's figures are in their own se
      - 48.3 dB
      - extraction
      - make test, psrr
-   * - Reference line sensitivity
+   * - Reference line sensitivity, VDD stepped 1% from the corner's supply, SENSE at 3.3 V
      - 2 mV/V
      - 1.48 mV/V
      - 1.60 mV/V
@@ -474,6 +474,8 @@ Layout means the drawn core itself. The loop model's figures are in their own se
 
 Four rows are out of reach (see Absolute maximum ratings) and are printed as unmet with their best figures.
 The rows whose limit is 1.0 give the highest of OUTP, OUTN and VAMP as a fraction of VDD.
+At ff_hot's process and temperature with the rail at the crossing, the line sensitivity is 2.19 mV/V (model
+bench), above 2 mV/V.
 
 Records were made outside CI, each from the extracted core with its own command. On the present drawing,
 ``make trim-mismatch`` (20 samples trimmed at 27 C, a core-level DC run with the modulator) lands every sample

@@ -38,7 +38,7 @@ otherwise. A blank cell is a corner that the row does not name.
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Set-point error after trim | within 1.5% | 0.061% (code 16) | -0.117% (code 13) | -0.249% (code 17) | regulation |
-| Transfer gain | 7.22 to 7.98 (tt), 6.46 to 8.74 | 7.40 V/V | 7.50 V/V | 7.19 V/V | carrier |
+| Transfer gain, chord from 1% below to 1% above the 0.7 V crossing | 7.22 to 7.98 (tt), 6.46 to 8.74 | 7.40 V/V | 7.50 V/V | 7.19 V/V | carrier |
 | Carrier peak at 3.3 V, code 16 | | 0.683 V | 0.583 V | 0.835 V | carrier |
 | 0.7 V crossing, code 16 | | 3.3021 V | 3.3154 V | 3.2810 V | carrier |
 | Carrier 2% below and above the crossing | 0.2 and 1.2 V within 0.15 V | 0.217, 1.179 V | 0.212, 1.186 V | 0.231, 1.159 V | carrier |
@@ -55,7 +55,7 @@ otherwise. A blank cell is a corner that the row does not name.
 | Amplifier phase margin in its network, loaded | 55 deg | 71.9 deg | 72.6 deg | 71.8 deg | loop_gain |
 | Buffer phase margin, VREF pin open and at 50 pF | 55 deg | 82.8 deg | 85.2 deg | 78.6 deg | refbuf_loop |
 | Reference supply rejection, 1 Hz to 10 kHz | 40 dB (stretch) | 47.6 dB | 46.7 dB | 48.3 dB | psrr |
-| Reference line sensitivity, core with its load, VDD stepped 1% | 2 mV/V | 1.48 mV/V | 1.60 mV/V | 1.57 mV/V | linesens |
+| Reference line sensitivity, VDD stepped 1% from the corner's supply, SENSE at 3.3 V | 2 mV/V | 1.48 mV/V | 1.60 mV/V | 1.57 mV/V | linesens |
 | Network ratio 1 + Rf/R1, read on its resistors | 30.69 to 31.31 | 31.000 | 31.000 | 31.000 | closed_gain |
 | Reference noise, 10 Hz to 100 kHz, estimate from .noise | none (stretch) | 64 uV | 59 uV | 72 uV | noise |
 | Primary before REST's release, 10 us ramp, pin open and 50 pF | 0.2 V | 224 uV | 174 uV | 219 uV | startcarrier |
